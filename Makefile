@@ -1,0 +1,58 @@
+# KARDIX build: netlists, logic, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test signoff sine clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# each run gets its own undo store, since parallel xschem runs can cut a netlist short
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+rtl: build/rtl/sar_trim_tb
+
+build/rtl/sar_trim_tb: rtl/kardix_trim.sv benches/sar_trim_tester.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s sar_trim_tester rtl/kardix_trim.sv benches/sar_trim_tester.sv
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/kardix.toml
+
+sine: all
+	signoff sim signoff/kardix.toml sine --corner tt
+	$(PYTHON) tools/plot_sine.py build/signoff/kardix.sim.sine/spec/sine/tt doc/img/sine_tt.png
+
+clean:
+	rm -rf build
+
+# stability benches open one loop of the core: copies with the cut nets as ports
+CUTS := build/spice/kardix_core_cut_main.spice build/spice/kardix_core_cut_cm.spice build/spice/kardix_core_cut_boost.spice
+all: $(CUTS)
+
+build/spice/kardix_core_cut_main.spice: spice/kardix_core.spice tools/cut_net.py
+	@mkdir -p build/spice
+	$(PYTHON) tools/cut_net.py $< --name kardix_core_cut_main --cut v2@xbuf > $@
+
+build/spice/kardix_core_cut_cm.spice: spice/kardix_core.spice tools/cut_net.py
+	@mkdir -p build/spice
+	$(PYTHON) tools/cut_net.py $< --name kardix_core_cut_cm --cut out@xcm > $@
+
+build/spice/kardix_core_cut_boost.spice: spice/kardix_core.spice tools/cut_net.py
+	@mkdir -p build/spice
+	$(PYTHON) tools/cut_net.py $< --name kardix_core_cut_boost \
+	  --cut gp@xmp --cut gc@xmp --cut gn@xmn --cut gcn@xmn > $@

@@ -1,0 +1,25 @@
+KARDIX supply current at full drive, 1 MHz, 500 ohm
+.param pwr0=1 code=32 rload=500 vpk=0.08 fsig=1meg
+.include benches/fixture.inc
+.include benches/trim_pins.inc
+.include spice/kardix_core.spice
+binp inps 0 v = {vcmv} + {vpk}*cos(2*pi*{fsig}*time)*min(time/1n,1)
+
+xdut vdd 0 vddd inp vcm vrx ibias out trim0 trim1 trim2 trim3 trim4 trim5 kardix_core
+cblk out load 100n
+rl load 0 {rload}
+
+.control
+set num_threads=1
+save i(vsup) i(vsupd) v(load)
+tran 5n 10u 0 5n
+
+* whole cycles from 4 us to 10 us, both supplies
+meas tran ivdd avg i(vsup) from=4u to=10u
+meas tran ivddd avg i(vsupd) from=4u to=10u
+let idd_ma = -(ivdd + ivddd)*1e3
+let iddd_ua = -ivddd*1e6
+echo "idd_ma = $&idd_ma"
+echo "iddd_ua = $&iddd_ua"
+.endc
+.end

@@ -1,0 +1,26 @@
+KARDIX amplitude of every trim code at 100 kHz, the reference for the SAR controller
+.param pwr0=1 code=32 rload=500 vpk=0.08
+.include benches/fixture.inc
+.include benches/trim_pins.inc
+.include spice/kardix_core.spice
+vinp inps 0 dc {vcmv} ac {vpk}
+
+xdut vdd 0 vddd inp vcm vrx ibias out trim0 trim1 trim2 trim3 trim4 trim5 kardix_core
+cblk out load 100n
+rl load 0 {rload}
+
+.csparam rload={rload}
+
+.control
+set num_threads=1
+save v(load)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alterparam code = $k
+  reset
+  ac lin 1 100k 100k
+  let amp_ua = mag(v(load))/rload*1e6
+  echo "sweep_amp_ua $k $&amp_ua"
+  destroy $curplot
+end
+.endc
+.end

@@ -1,0 +1,61 @@
+import pytest
+
+import sar_trim
+
+
+def sweep_text(amplitudes):
+    return "\n".join(f"sweep_amp_ua {code} {amp}" for code, amp in enumerate(amplitudes))
+
+
+def test_best_code_is_nearest_the_target():
+    amplitudes = [600 - 2.5 * code for code in range(64)]
+    assert sar_trim.best_code(sar_trim.parse_sweep(sweep_text(amplitudes))) == 40
+
+
+@pytest.mark.parametrize("low,high,expected", [(503.0, 498.0, 11), (498.0, 503.0, 10)])
+def test_best_code_in_both_orders(low, high, expected):
+    amplitudes = [700.0] * 64
+    amplitudes[10] = low
+    amplitudes[11] = high
+    assert sar_trim.best_code(dict(enumerate(amplitudes))) == expected
+
+
+def test_sweep_with_a_missing_code_fails():
+    amplitudes = dict(enumerate([600 - 2.5 * code for code in range(64)]))
+    del amplitudes[17]
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.best_code(amplitudes)
+
+
+def test_garbled_sweep_line_fails():
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.parse_sweep("sweep_amp_ua 3 nan-ish\n")
+
+
+def pins(code, done=1.8, vddd=1.8, middle=None):
+    lines = []
+    for bit in range(6):
+        volts = vddd if code >> bit & 1 else 0.0
+        if middle == bit:
+            volts = vddd / 2
+        lines.append(f"final_trim{bit}              =  {volts:e}")
+    lines.append(f"final_dones = {done:e}")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("code", [0, 1, 32, 37, 62, 63])
+def test_code_from_pins(code):
+    assert sar_trim.code_from_pins(pins(code), 1.8) == code
+
+
+def test_unknown_pin_level_fails():
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.code_from_pins(pins(37, middle=2), 1.8)
+
+
+def test_missing_pin_or_done_fails():
+    text = "\n".join(line for line in pins(5).splitlines() if "trim4" not in line)
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.code_from_pins(text, 1.8)
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.code_from_pins(pins(5, done=0.0), 1.8)
