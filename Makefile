@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff sine clean
+.PHONY: all netlists rtl test signoff sine check clean
 
 all: netlists rtl
 
@@ -56,3 +56,13 @@ build/spice/kardix_core_cut_boost.spice: spice/kardix_core.spice tools/cut_net.p
 	@mkdir -p build/spice
 	$(PYTHON) tools/cut_net.py $< --name kardix_core_cut_boost \
 	  --cut gp@xmp --cut gc@xmp --cut gn@xmn --cut gcn@xmn > $@
+
+# the project's test command: build, unit tests, sign-off of every configuration
+check: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

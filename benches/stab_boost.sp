@@ -28,13 +28,13 @@ set wr_vecnames
 save v(gp) v(gp_r) v(gc) v(gc_r) v(gn) v(gn_r) v(gcn) v(gcn_r) v(out)
 save i(vinj_gp) i(vinj_gc) i(vinj_gn) i(vinj_gcn)
 foreach state quiet pos neg
-  if $state eq quiet
-    alter vinp dc = 1.6
-  end
-  if $state eq pos
+  alter vinp dc = 1.6
+  strcmp positive $state pos
+  if $positive = 0
     alter vinp dc = 1.68
   end
-  if $state eq neg
+  strcmp negative $state neg
+  if $negative = 0
     alter vinp dc = 1.52
   end
   op

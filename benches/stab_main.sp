@@ -23,10 +23,11 @@ foreach code 0 63
   foreach side pos neg
     alterparam code = {$code}
     reset
-    if $side eq pos
-      alter vinp dc = 1.68
-    else
+    strcmp negative $side neg
+    if $negative = 0
       alter vinp dc = 1.52
+    else
+      alter vinp dc = 1.68
     end
     op
     let out_error = abs(v(out) - 1.6)

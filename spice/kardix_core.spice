@@ -30,7 +30,7 @@ xbpo vdd vss dp bp gc ibn_bpo ibp_bpo kx_boost
 * nmos mirror, m_fb and their boosters
 xmn vdd vss dn out gn gcn a vrefn fbg ibn_mnr kx_mirror_n
 xbni vdd vss dn vrefn gn ibn_bni ibp_bni kx_boost
-xbno vdd vss a dn gcn ibn_bno ibp_bno kx_boost
+xbno vdd vss dn a gcn ibn_bno ibp_bno kx_boost
 
 * common-mode loop
 xcm vdd vss out vcm fbg a ibn_cm ibp_cm kx_cmota
