@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff sine check clean
+.PHONY: all netlists schematics rtl test signoff sine check clean
 
 all: netlists rtl
 
@@ -17,9 +17,23 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# schematics are written from their device lists; signoff compares these with the committed ones
+SOURCES := $(wildcard xschem/src/*.py)
+SYMBOLS := $(wildcard xschem/*.sym)
+schematics: $(SOURCES:xschem/src/%.py=build/sch/%.sch)
+all: schematics
+
+# a sub-cell's pins are read from its symbol, which lies beside the schematic
+build/sch/%.sch: xschem/src/%.py tools/schematic.py $(SYMBOLS:xschem/%=build/sch/%)
+	$(PYTHON) tools/schematic.py $< $@
+
+build/sch/%.sym: xschem/%.sym
+	@mkdir -p build/sch
+	cp $< $@
 
 rtl: build/rtl/sar_trim_tb
 

@@ -35,10 +35,10 @@ fourier 1meg v(load)
 set thd_1meg = "$&thd31"
 
 let thd_pct = $thd_10k
-if $thd_100k > thd_pct
+if $thd_100k gt thd_pct
   let thd_pct = $thd_100k
 end
-if $thd_1meg > thd_pct
+if $thd_1meg gt thd_pct
   let thd_pct = $thd_1meg
 end
 echo "thd_10k_pct = $thd_10k"

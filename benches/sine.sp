@@ -1,5 +1,5 @@
 KARDIX sine from power-up, 100 kHz, code 32, 500 ohm behind 100 nF
-.param pwr0=0 code=32 rload=500 fsig=100k ton=6m vpk=0.08
+.param pwr0=0 code=32 rload=500 fsig=100k ton=10m vpk=0.08
 .include benches/fixture.inc
 .include benches/trim_pins.inc
 .include spice/kardix_core.spice

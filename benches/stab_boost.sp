@@ -25,7 +25,7 @@ iinj_gcn 0 gcn_r dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(gp) v(gp_r) v(gc) v(gc_r) v(gn) v(gn_r) v(gcn) v(gcn_r) v(out)
+save v(gp) v(gp_r) v(gc) v(gc_r) v(gn) v(gn_r) v(gcn) v(gcn_r) v(out) v(vdd)
 save i(vinj_gp) i(vinj_gc) i(vinj_gn) i(vinj_gcn)
 foreach state quiet pos neg
   alter vinp dc = 1.6
@@ -41,7 +41,15 @@ foreach state quiet pos neg
   let out_error = abs(v(out) - 1.6)
   let out_v = v(out)
   echo "boost_{$state}_out_v = $&out_v"
-  if out_error < 0.05
+
+  * a booster output within 0.3 V of a rail has saturated, and its loop gain means nothing
+  let supply = v(vdd)
+  let gate_low = min(min(v(gp), v(gc)), min(v(gn), v(gcn)))
+  let gate_high = max(max(v(gp), v(gc)), max(v(gn), v(gcn)))
+  let railed = (gate_low lt 0.3) | (gate_high gt supply - 0.3)
+  echo "boost_{$state}_gate_low_v = $&gate_low"
+  echo "boost_{$state}_gate_high_v = $&gate_high"
+  if (out_error lt 0.05) & (railed eq 0)
     foreach loop gp gc gn gcn
       alter vinj_{$loop} acmag = 1
       ac dec 20 1k 2g
@@ -53,7 +61,7 @@ foreach state quiet pos neg
       alter iinj_{$loop} acmag = 0
     end
   else
-    echo "stab_boost: out is not at vcm in state {$state}"
+    echo "stab_boost: out is not at vcm, or a booster has saturated, in state {$state}"
   end
 end
 .endc

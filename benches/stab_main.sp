@@ -1,4 +1,4 @@
-KARDIX main loop phase margin, Tian probe at the op-amp output, codes 0 and 63, both peaks
+KARDIX main loop phase margin, Tian probe at the op-amp output, codes 0, 32 and 63, both peaks
 .param pwr0=1 code=0 rload=500
 .include benches/fixture.inc
 .include benches/trim_pins.inc
@@ -18,8 +18,8 @@ iinj 0 probe_r dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(probe_l) v(probe_r) i(vinj) v(out)
-foreach code 0 63
+save v(probe_l) v(probe_r) i(vinj) v(out) v(vdd) v(xdut.gp) v(xdut.gc) v(xdut.gn) v(xdut.gcn)
+foreach code 0 32 63
   foreach side pos neg
     alterparam code = {$code}
     reset
@@ -33,7 +33,11 @@ foreach code 0 63
     let out_error = abs(v(out) - 1.6)
     let out_v = v(out)
     echo "main_c{$code}{$side}_out_v = $&out_v"
-    if out_error < 0.05
+    let supply = v(vdd)
+    let gate_low = min(min(v(xdut.gp), v(xdut.gc)), min(v(xdut.gn), v(xdut.gcn)))
+    let gate_high = max(max(v(xdut.gp), v(xdut.gc)), max(v(xdut.gn), v(xdut.gcn)))
+    let railed = (gate_low lt 0.3) | (gate_high gt supply - 0.3)
+    if (out_error lt 0.05) & (railed eq 0)
       alter vinj acmag = 1
       alter iinj acmag = 0
       ac dec 20 1k 2g
@@ -43,7 +47,7 @@ foreach code 0 63
       ac dec 20 1k 2g
       wrdata main_c{$code}{$side}_i.txt i(vinj)
     else
-      echo "stab_main: out is not at vcm at code {$code}, {$side} peak"
+      echo "stab_main: out is not at vcm, or a booster has saturated, at code {$code}, {$side} peak"
     end
   end
 end

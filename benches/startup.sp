@@ -20,7 +20,7 @@ meas tran out_end_v find v(out) at=14m
 * settled once the error last falls through 30 mV and stays inside to the end
 meas tran t_last when error=0.03 cross=last
 let t_settle_ms = t_last*1e3
-if error_end > 0.03
+if error_end gt 0.03
   let t_settle_ms = 1000
 end
 echo "out_end_v = $&out_end_v"

@@ -40,7 +40,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   ac lin 1 100k 100k
   let amp = mag(v(load))/rload
   let err = abs(amp/500u - 1)
-  if err < $best_err
+  if err lt $best_err
     set best_err = "$&err"
     set best_code = $k
   end

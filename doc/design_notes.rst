@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut of the driver was designed, with its cause and
+the fix. Figures are from the schematic, at the corner named.
+
+X path
+------
+
+Buffer quiescent current 95 uA instead of 150 uA
+   The diamond's replicas were 5:1 copies of M14 and M15 at L = 0.5 um. They sit at about 2.5 V
+   of drain voltage against 1.1 to 1.4 V on the output devices, and DIBL at that length moved the
+   copy. The replica ratio is now 9.1 and the follower bias 2.5 times the reference, which gives
+   149 uA at tt and -6 % / +8 % over the slow and fast corners.
+
+R_X 188 ohm where 120 ohm was meant
+   res_high_po has about 73 ohm of end resistance at W = 5.73 um on top of its body, so sizing by
+   325 ohm per square alone is wrong for short units. Every unit of the string is sized with its
+   end resistance included.
+
+Slow second pole of the op-amp
+   The second-stage PMOS at L = 4 um, matched in current density to the load, put 0.5 pF on the
+   first-stage output and the second pole near 60 MHz. It is now at L = 1 um, with its width set
+   so that the first-stage output sits at the diode side's voltage. Systematic offset stays under
+   0.2 mV over corners.
+
+Offset sigma 2.8 mV with 24/2 input devices
+   The kit's mismatch for the 5 V NMOS is about 12 mV um, twice the value the budget assumed.
+   Larger inputs alone lowered the mirror pole and the sense pole and took the phase margin to
+   44 to 52 deg. The inputs are now 56/4, the loads 30/3 with 8 kohm source degeneration, and the
+   common-gate device of the indirect compensation is narrow (W = 8 um) so that its zero sits near
+   40 MHz. Sigma is 1.40 mV over 100 seeds at tt, on the 1.5 mV budget.
+
+First-stage loads in triode
+   The cascode gate was taken from the ibp bias pin, whose diode cannot go below about 0.7 V. A
+   separate weak PMOS diode fed from a copy of ibn now sets it.
+
+Z path
+------
+
+NMOS output booster connected with the wrong sign
+   The top level first wired the NMOS output booster as inp = a, inn = dn. The cascode source
+   follows its gate, so that loop was positive feedback and latched with node a at 0 V. It is now
+   inp = dn, inn = a, the same pattern as the PMOS side.
+
+Output booster loops close to instability
+   The first booster crossed over at 300 to 420 MHz, at its own fold-node pole, with -3 to 27 deg
+   of margin. A MIM capacitor on each cascode gate and a slower booster put the crossover near
+   40 MHz with at least 57 deg.
+
+Input booster loop oscillated at 10 uA
+   The right-half-plane zero of the regulated input and the pole at dp both fall with the input
+   device's weak-inversion gm, which at 10 uA is no larger than the booster's. Booster gm was cut
+   about five times with long input pairs, and a 0.4 pF Miller capacitor with about 4 kohm in
+   series was placed from gp to dp (and gn to dn). The booster's unity gain is now 13 to 18 MHz
+   into 0.5 pF, below the 150 MHz of the plan. The current copy bandwidth is still 71 MHz or more.
+
+Booster fold nodes
+   The first sizing left the output unable to reach 2.4 V at slow, and the next put the fold
+   sources near triode with 43 dB of gain. A 3/2 cascode-bias diode gives 51 dB.
+
+Pre-bias source 83 uA instead of 100 uA
+   It has only 0.3 V across it while its diode sees a full gate voltage. A 12:1 ratio gives 99.4
+   to 100 uA.
+
+M_FB in triode
+   Node a sits at 0.3 V, so a degenerated M_FB cannot be saturated. It works in triode with about
+   470 ohm of degeneration, which keeps its transconductance within 2:1 (88 to 135 uS) over 60 to
+   140 uA.
+
+Support cells
+-------------
+
+R_X segments of 1.27 ohm cannot be drawn
+   The upper 80 ohm of the string is one block of parallel units, with a 63-segment divider of
+   2.72 kohm across it, each segment three W = 5.73 um, L = 1 um units in parallel. The sense taps
+   are the divider's nodes.
+
+Sense switches at 1.97 kohm
+   With their bodies at the rails the switches lost their NMOS half to body effect at 1.73 V,
+   3.0 V, ss, 0 C. With both bodies at vrx they are 560 ohm.
+
+Bias generator with a zero-current state
+   The wide-swing cascode bias of kx_bias can rest with its cascode gate at 0 V. A start path
+   feeds that branch from the input side.
+
+CM OTA integrator leaking
+   A plain capacitor on fbg gave a DC gain of about 50 and 46 mV of static error. A Miller
+   integrator (common-source stage with the capacitor from fbg to its input) brings it to a few
+   millivolts.
+
+Mixed-width copies in the CM OTA
+   Copies between devices of W = 3 um and W = 30 um were up to 50 % off at ss because they fall in
+   different model bins. The slew boost was then on at idle and the slow-corner loop went
+   unstable. Equal finger widths with nf, and a dead zone set by a current ratio, fixed it.
+
+CM OTA follower offset
+   A wide linear range turned output-mirror mismatch into 13 to 35 mV of offset. A cascoded
+   output mirror fixed it.
+
+Long 5 V devices
+   pfet_g5v0d10v5 at L = 40 um gives "could not find a valid modelname" in ngspice. The 5 V models
+   stop at L = 20 um, so no device is longer.

@@ -1,0 +1,56 @@
+Design review
+=============
+
+The plan of the driver was reviewed before design by reviewers who had no part in it, working
+concrete cases by hand. A second review of the plan found four more cases. The table keeps each
+finding, what was done about it and the run that covers it. The benches named are in
+``benches/`` and run in ``signoff run signoff/kardix.toml``; results are on the schematic.
+
+=====  =========================================  ========  =============================================  ===============================================
+id     failing case                               severity  fix                                            covered by
+=====  =========================================  ========  =============================================  ===============================================
+DR-1   The string's return pin vrx sat outside    blocker   Kelvin tap at the string's bottom and a         sine, trim, untrimmed (vrx through 10 ohm);
+       the loop, so the reference's source                  differential-difference first stage, so         the 50 ohm case is listed as not yet run
+       resistance added to R_tap (399 uA at tt,             V(sense) - V(bottom) = V(inp) - V(vcm). vrx
+       code 32, with 50 ohm on vrx)                         carries only the return current
+DR-2   A six-level sense tree put a pole at 23    blocker   Two one-hot levels of eight transmission        stab_main at codes 0, 32 and 63 and at both
+       to 118 MHz inside the main loop, and the             gates (560 ohm each at 3.0 V, ss, 0 C with      current peaks
+       phase margin at code 63 fell to 20 to 48             the bodies at vrx), decoders on vdd. The
+       deg                                                  sense pole is 160 to 300 MHz at codes 0 and
+                                                            63 but 78 to 114 MHz at the middle codes,
+                                                            where all eight first-level switches load
+                                                            the divider
+DR-3   Diode mirror inputs shrank the X window    serious   Regulated mirror inputs hold dp at vdd - 0.3    thd1m at every corner, compliance at slow,
+       to 1.45 to 1.60 V at 3.0 V, ss, 0 C, so              V and dn at 0.3 V. M14 and M15 have their       stab_boost over the four loops at quiescent
+       both peaks clipped                                   bodies at x. At slow and 650 uA, x spans        and at both peaks
+                                                            1.448 to 1.752 V with the gates 0.22 V
+                                                            inside the rails
+DR-4   A one-pole CM OTA cannot meet crossover,   blocker   Integrator on fbg plus a proportional           stab_cm at every corner with 500 ohm and
+       phase margin and the 10 kHz loss at once.            transconductance (about 80 uS) that injects     1.2 kohm, compliance at 10 kHz
+       A sine started at zero phase leaves                  into node a, so the zero needs no 100 Mohm
+       80 mV on C_block                                     resistor. Every sine starts in cosine phase
+                                                            of the load current
+DR-5   Start-up on a 25 uA pre-bias takes 12 ms   serious   100 uA pre-bias under the PMOS cascode, M_FB    startup at every corner with the load
+       or never ends, and the integrator winds              for 60 to 140 uA, clamps on the integrator      returned to vss, and sine from power-up
+       up                                                   and on fbg
+DR-6   The zout bench read R_L instead of the     serious   The bench drives the load side and measures     zout, and tests/test_zout.py with 100 kohm
+       driver                                               the driver's pin current through a 0 V          parallel 1 pF in place of the driver (within
+                                                            source                                          1 % at 1 MHz and 10 MHz)
+S-1    The sine bench started from the            serious   sine ramps every supply from zero, holds inp    sine at every corner
+       operating point, so a driver that stays              at vcm for 10 ms and then runs the 100 kHz
+       dead after power-up would still pass                 sine in the same run
+S-2    Booster stability at a current peak was    serious   A DC-only servo at out sinks exactly the X      stab_boost and stab_main; a case whose out is
+       taken with out pushed to a rail                      current, so out stays at vcm at each peak.      more than 50 mV from vcm or whose booster
+                                                            The run gives no margin unless out is           output is within 0.3 V of a rail gives no
+                                                            within 50 mV of vcm and every booster           figure, and the row fails
+                                                            output is 0.3 V inside the rails
+S-3    The trim controller had no strobe, so a    serious   kardix_trim has a strobe input, synchronised    sar_trim, doc/trim_procedure.rst
+       free-running clock would finish the six              to clk, and decides once per rising edge.
+       steps before the load responded                      The procedure gives the waits and the
+                                                            stability of above around the strobe
+S-4    R_X segments of 1.27 ohm cannot be drawn   serious   The upper 80 ohm is one block of parallel       kx_rx R_tap of 120.0 / 160.6 / 200.0 ohm at
+       in res_high_po                                       units with a 63-segment divider of 2.72 kohm    codes 0 / 32 / 63 at tt, monotonic at every
+                                                            across it, each segment three 5.73 x 1 um       corner; kx_rx is not drawn yet
+                                                            units in parallel. The taps are the
+                                                            divider's nodes
+=====  =========================================  ========  =============================================  ===============================================
