@@ -35,6 +35,14 @@ First-stage loads in triode
    The cascode gate was taken from the ibp bias pin, whose diode cannot go below about 0.7 V. A
    separate weak PMOS diode fed from a copy of ibn now sets it.
 
+Main loop margin at the middle trim codes
+   With every block in place the main loop kept 58 to 69 deg at codes 0 and 63 but only 51.8 deg
+   at code 32 and the positive peak (slow corner). At the middle codes all eight first-level
+   switches load the tap divider where its resistance is highest, and the sense pole falls to 78
+   to 114 MHz, against at least 150 MHz at the ends. The compensation capacitor was raised from
+   16.5 x 16.5 um to 19 x 19 um, which moves the crossover away from that pole. The worst case at
+   slow is now 62.0 deg (stab_main, code 32, positive peak).
+
 Z path
 ------
 

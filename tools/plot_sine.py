@@ -5,29 +5,18 @@ import os
 import sys
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
 def read_load(path):
-    times, volts = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                time, volt = float(words[0]), float(words[1])
-            except (ValueError, IndexError):
-                if number == 1:
-                    continue
-                raise SystemExit(f"plot_sine: {path}:{number}: unparsed line")
-            times.append(time)
-            volts.append(volt)
-    if len(times) < 10:
+    """Time and load voltage from a wrdata file with a header line."""
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] < 2:
         raise SystemExit(f"plot_sine: {path}: too few points")
-    return times, volts
+    return data[:, 0], data[:, 1]
 
 
 def main():
