@@ -109,3 +109,47 @@ CM OTA follower offset
 Long 5 V devices
    pfet_g5v0d10v5 at L = 40 um gives "could not find a valid modelname" in ngspice. The 5 V models
    stop at L = 20 um, so no device is longer.
+
+Common-mode loop
+----------------
+
+Start-up overshoot to 3.1 V and 4 ms ringing
+   The first integrator had three regimes: linear but limited to about 90 pA up to 50 mV of
+   error, then about 4.5 mV/ms of fbg travel up to 130 mV, then a hard slew boost. From the supply
+   ramp out overshot to about 3.1 V and had not settled by 10 ms at any corner. The integrator is
+   now a degenerated pair that stays linear over about +/-0.6 V, and the boost is gone.
+
+Integrator wind-up behind the fbg clamp
+   While the clamp held fbg during the charge of the blocking capacitor, the integrator's input
+   node ni ran up to 2.2 V and took about 3 ms to come back. A tenth of the clamp current is now
+   mirrored out of ni, so the integrator itself holds fbg at the clamp.
+
+Loop margin of 28.8 deg after the new integrator
+   The degenerated pair was 2.5 times stronger than the old one. The output copy ratio went from
+   520 to 2080, which restored 51 deg.
+
+Static error of -27.5 mV at the fast corner
+   The integrator's two copy mirrors saw different drain voltages (ni at 1.14 V, its twin at
+   0.76 V). Both the PMOS and the NMOS copies are now cascoded, so the two nodes match whatever ni
+   does. The static error is +2.8, +13.1 and -1.9 mV at tt, slow and fast.
+
+Clamp replica off by 0.2 to 0.3 V
+   M_FB runs in triode with about 0.25 V across it, but the first replica was a diode, so the
+   clamp stopped fbg well short of its final value at ff 85 C. The replica is now a triode device
+   at one sixth of M_FB with six times its degeneration, its drain held at the level of node a by
+   a cascode.
+
+Slow tail after the first crossing
+   A clamp 40 uA below the final M_FB current left the integrator a long way to travel after out
+   reached vcm. A 10 uA tail steered by vf against vcm now raises the clamp to about the final
+   fbg during the charge and lets go as vf reaches vcm. Start-up takes 5.9, 7.6 and 5.9 ms at tt,
+   slow and fast.
+
+Margin of 43 deg with a smaller integrating capacitor
+   Cutting C_i to 15 pF to shorten the tail took the slow-corner margin below the limit. With the
+   clamp raise the tail no longer matters, and C_i is 22.1 pF (51.8 deg at slow, 500 ohm).
+
+Start-up figures that depended on the simulator settings
+   Decks run without ``set ngbehavior=hsa`` gave 8.85 ms at fast where the same netlist under the
+   sign-off settings gave 10.87 ms. Every start-up figure quoted here comes from ``signoff sim``
+   or from decks with the same settings.

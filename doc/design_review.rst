@@ -10,9 +10,9 @@ finding, what was done about it and the run that covers it. The benches named ar
 id     failing case                               severity  fix                                            covered by
 =====  =========================================  ========  =============================================  ===============================================
 DR-1   The string's return pin vrx sat outside    blocker   Kelvin tap at the string's bottom and a         sine, trim, untrimmed (vrx through 10 ohm);
-       the loop, so the reference's source                  differential-difference first stage, so         the 50 ohm case is listed as not yet run
-       resistance added to R_tap (399 uA at tt,             V(sense) - V(bottom) = V(inp) - V(vcm). vrx
-       code 32, with 50 ohm on vrx)                         carries only the return current
+       the loop, so the reference's source                  differential-difference first stage, so         the untrimmed deck with 50 ohm on vrx, run
+       resistance added to R_tap (399 uA at tt,             V(sense) - V(bottom) = V(inp) - V(vcm). vrx     once at tt, gives 498.0 uA, the same as with
+       code 32, with 50 ohm on vrx)                         carries only the return current                 10 ohm
 DR-2   A six-level sense tree put a pole at 23    blocker   Two one-hot levels of eight transmission        stab_main at codes 0, 32 and 63 and at both
        to 118 MHz inside the main loop, and the             gates (560 ohm each at 3.0 V, ss, 0 C with      current peaks
        phase margin at code 63 fell to 20 to 48             the bodies at vrx), decoders on vdd. The
