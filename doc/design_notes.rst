@@ -153,3 +153,16 @@ Start-up figures that depended on the simulator settings
    Decks run without ``set ngbehavior=hsa`` gave 8.85 ms at fast where the same netlist under the
    sign-off settings gave 10.87 ms. Every start-up figure quoted here comes from ``signoff sim``
    or from decks with the same settings.
+
+Start-up under mismatch
+   A 30-sample mismatch run of the start-up bench at tt, run once outside CI, settled in 1 of
+   30 samples, with out at 0.72 to 1.81 V after 14 ms. The follower, degenerated pair and
+   divide-by-59 copies that made vf turned 15 to 20 % copy mismatch into about 140 mV of out-to-vf
+   offset. The filter is now a passive RC (16 megohm of res_high_po into 20 pF), which has no
+   offset, and 9 of 30 samples settle within 10 ms (out 1.10 to 1.75 V at 14 ms). This is still
+   open. In the samples that end low the start-up raise latches: it holds fbg at about 1.82 V
+   while the part needs 1.75 V or less, and it stays on because vf stays below vcm. The rest of
+   the spread is integrator offset from the divide-by-2080 copies at 1 nA (about 50 mV sigma).
+   A hold-off that stops the raise while out is not rising cured the latch, and an integrator of
+   large stacked devices cut the offset to about 20 mV, but each took the fast corner's start-up
+   to 12 to 14 ms. Combining the two with a raise level that tracks the corner is the next step.

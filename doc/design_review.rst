@@ -31,8 +31,10 @@ DR-4   A one-pole CM OTA cannot meet crossover,   blocker   Integrator on fbg pl
        80 mV on C_block                                     resistor. Every sine starts in cosine phase
                                                             of the load current
 DR-5   Start-up on a 25 uA pre-bias takes 12 ms   serious   100 uA pre-bias under the PMOS cascode, M_FB    startup at every corner with the load
-       or never ends, and the integrator winds              for 60 to 140 uA, clamps on the integrator      returned to vss, and sine from power-up
-       up                                                   and on fbg
+       or never ends, and the integrator winds              for 60 to 140 uA, clamps on the integrator      returned to vss, and sine from power-up.
+       up                                                   and on fbg, a clamp raise during the charge.    Run once outside CI over 30 mismatch
+                                                            Still open under mismatch, see the design       samples at tt: 9 of 30 settle within 10 ms,
+                                                            notes                                           so the case is on the pending list
 DR-6   The zout bench read R_L instead of the     serious   The bench drives the load side and measures     zout, and tests/test_zout.py with 100 kohm
        driver                                               the driver's pin current through a 0 V          parallel 1 pF in place of the driver (within
                                                             source                                          1 % at 1 MHz and 10 MHz)

@@ -7,25 +7,11 @@ cell.nfet("MB1", "ibn", "ibn", "nbs", "vss", w=20, l=1, note="stacked diode, ibn
 cell.nfet("MB2", "nbs", "nbs", "vss", "vss", w=10, l=2, nf=5, note="10 uA reference for the tails, vov 0.2 V")
 cell.pfet("MBP", "ibp", "ibp", "vdd", "vdd", w=10, l=2, note="terminates ibp, reference for the stage load")
 
-cell.section("low-pass follower, out to vf")
-cell.nfet("MFS1", "vdd", "out", "so", "vss", w=2, l=1, note="level shift so the pmos pair takes out from 0 V")
-cell.nfet("MFS2", "vdd", "vf", "sv", "vss", w=2, l=1, note="matches mfs1")
-cell.nfet("MFS3", "so", "nbs", "vss", "vss", w=2, l=2, note="2 uA follower bias")
-cell.nfet("MFS4", "sv", "nbs", "vss", "vss", w=2, l=2, note="2 uA follower bias")
-cell.pfet("MFT1", "sa", "ibp", "vdd", "vdd", w=6, l=2, note="6 uA tail, split for the degeneration, slews vf at start-up")
-cell.pfet("MFT2", "sb", "ibp", "vdd", "vdd", w=6, l=2, note="6 uA tail")
-cell.res("RF0", "sa", "sd", w=0.35, l=109, note="100 kohm, two in series linearize the pair over 1 V")
-cell.res("RF1", "sd", "sb", w=0.35, l=109, note="second half of the degeneration")
-cell.pfet("MF1", "fp", "so", "sa", "vdd", w=4, l=2, note="out side, vov 0.3 V")
-cell.pfet("MF2", "fm", "sv", "sb", "vdd", w=4, l=2, note="vf side")
-cell.nfet("MFP", "fp", "fp", "vss", "vss", w=4, l=1, note="load diode, divides into the sink")
-cell.nfet("MFM", "fm", "fm", "vss", "vss", w=4, l=1, note="load diode, divides into the source")
-cell.nfet("MFO1", "vf", "fp", "vss", "vss", w=1.35, l=20, note="sinks the out side current / 59 from vf, sets the pole")
-cell.nfet("MFO2", "fn", "fm", "vss", "vss", w=1.35, l=20, note="vf side current / 59")
-cell.pfet("MFN1", "fg", "fg", "vdd", "vdd", w=4, l=4, note="turns the vf side copy around")
-cell.pfet("MFN3", "fn", "fn", "fg", "vdd", w=4, l=4, note="stacked diode, puts mfo2 drain near vf for matching")
-cell.pfet("MFN2", "fc", "fg", "vdd", "vdd", w=4, l=4, note="sources it into vf")
-cell.pfet("MFN4", "vf", "fn", "fc", "vdd", w=4, l=4, note="cascode, matches mfn2 vsd to mfn1")
+cell.section("low-pass, out to vf")
+chain = ["out"] + [f"fr{unit}" for unit in range(1, 40)] + ["vf"]
+for unit in range(40):
+    cell.res(f"RF{unit}", chain[unit], chain[unit + 1], w=0.35, l=436,
+             note="400 kohm, 16 megohm in all with cf puts the pole near 500 Hz with no offset")
 for unit in range(4):
     cell.cap(f"CF{unit}", "vf", "vss", w=50, l=50, note="5 pF, 20 pF in all sets the vf pole")
 
