@@ -30,6 +30,8 @@ set row_vdd = "$&row_vdd"
 set row_temp = "$&row_temp"
 
 * trim point: 27 C, 3.3 V, best of all 64 codes at 100 kHz
+* production trims with the SAR controller, which can land one code away; the datasheet's worst
+* case adds that code (sar_trim measures it)
 set best_code = 0
 set best_err = 1
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63

@@ -29,36 +29,42 @@ output at vcm through M_FB. A 6-bit successive-approximation controller sets R_X
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem with junction areas,
-no layout extracted yet), from the run `signoff run signoff/kardix.toml` of 2026-12-22 on commit
-8b18892. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors and capacitors high)
-and fast (ff, 3.6 V, 85 C, resistors and capacitors low). The worst value over the corners is
-given, with the corner where it falls.
+no layout extracted yet), from the CI run of `make check` (`signoff run signoff/kardix.toml`)
+on 2026-12-23 on commit 51d3c88, which ended in SIGNOFF OPEN. The corners are tt (3.3 V, 27 C),
+slow (ss, 3.0 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 85 C, resistors and
+capacitors low). The worst value over the corners is given, with the corner where it falls.
 
 | row | limit | worst | corner | tt | slow | fast | source |
 |---|---|---|---|---|---|---|---|
-| trimmed amplitude error at 27 C, vdd 3.0 to 3.6 V (%) | +/-3 | +0.42 | slow, 3.0 V | +0.39 | +0.42 | -0.23 | schematic |
-| trimmed amplitude error at 0 C and 85 C (%) | +/-5 | -3.21 | fast, 85 C, 3.0 V | -2.70 | -2.66 | -3.21 | schematic |
-| THD at 1 MHz, 500 uA peak, 500 ohm (%) | at most 1 | 0.117 | slow | 0.087 | 0.117 | 0.083 | schematic |
-| output impedance at 1 MHz (kohm) | at least 50 | 463 | fast | 650 | 792 | 463 | schematic |
-| transconductance -3 dB bandwidth (MHz) | at least 5 | 25.8 | fast | 27.3 | 27.1 | 25.8 | schematic |
+| trimmed amplitude error at 27 C, vdd 3.0 to 3.6 V (%) | +/-3 | -0.44 | tt, 3.0 V | -0.44 | +0.42 | -0.23 | schematic |
+| trimmed amplitude error at 0 C and 85 C (%) | +/-5 | -3.46 | tt, 85 C, 3.0 V | -3.46 | -2.65 | -3.20 | schematic |
+| THD at 1 MHz, 500 uA peak, 500 ohm (%) | at most 1 | 0.118 | slow | 0.087 | 0.118 | 0.083 | schematic |
+| output impedance at 1 MHz (kohm) | at least 50 | 395 | fast | 514 | 588 | 395 | schematic |
+| transconductance -3 dB bandwidth (MHz) | at least 5 | 25.7 | fast | 27.3 | 27.1 | 25.7 | schematic |
 | main loop phase margin, codes 0, 32, 63, both peaks (deg) | at least 55 | 62.0 | slow | 63.6 | 62.0 | 64.7 | schematic |
-| common-mode loop phase margin, 500 ohm and 1.2 kohm (deg) | at least 45 | 51.8 | slow | 56.7 | 51.8 | 64.2 | schematic |
+| common-mode loop phase margin, 500 ohm and 1.2 kohm (deg) | at least 45 | 50.1 | slow | 56.2 | 50.1 | 64.6 | schematic |
 | PMOS booster loops, least phase margin (deg) | at least 45 | 58.0 | fast | 58.7 | 60.7 | 58.0 | schematic |
 | NMOS booster loops, least phase margin (deg) | at least 45 | 57.1 | fast | 58.5 | 60.5 | 57.1 | schematic |
-| compliance THD, 1.2 kohm, worst of 10 kHz, 100 kHz, 1 MHz (%) | at most 1 | 0.126 | slow | | 0.126 | | schematic |
-| supply current at full drive, 1 MHz (mA) | at most 4 | 1.69 | tt | 1.69 | | | schematic |
+| compliance THD, 1.2 kohm, worst of 10 kHz, 100 kHz, 1 MHz (%) | at most 1 | 0.127 | slow | | 0.127 | | schematic |
+| supply current at full drive, 1 MHz (mA) | at most 4 | 1.67 | tt | 1.67 | | | schematic |
 | sine from power-up, code 32, 100 kHz (uA) | 485 to 515 at tt | 498.0 | tt | 498.0 | | | schematic |
 | the same at every corner (uA) | 375 to 625 | 565.0 | fast | 498.0 | 444.0 | 565.0 | schematic |
 | untrimmed spread, 30 mismatch samples, mean +/- 3 sigma (%) | +/-25 | -7.4 | tt | -7.4 to +6.2 | | | schematic |
-| start-up to within 30 mV of vcm (ms) | at most 10 | 7.61 | slow | 5.88 | 7.61 | 5.93 | schematic |
-| SAR code against the best of 64 (codes) | at most 1 | 1 | fast, 27 C | 0 | 0 | 1 | schematic |
-| THD at 10 MHz, stretch (%) | at most 1 | 3.30 | tt | 3.30 | 3.22 | 2.60 | schematic, missed |
-| output impedance at 10 MHz, stretch (kohm) | at least 20 | 45.8 | fast | 63.8 | 77.2 | 45.8 | schematic |
+| start-up to within 30 mV of vcm (ms) | at most 10 | 7.22 | slow | 6.32 | 7.22 | 6.03 | schematic |
+| SAR code against the best of 64 (codes) | at most 1 | 1 | tt and fast, 27 C | 1 | 0 | 1 | schematic |
+| THD at 10 MHz, stretch (%) | at most 1 | 3.31 | tt | 3.31 | 3.22 | 2.60 | schematic, missed |
+| output impedance at 10 MHz, stretch (kohm) | at least 20 | 43.7 | fast | 59.3 | 70.1 | 43.7 | schematic |
+
+The trim bench takes the best of the 64-code sweep, while production trims with the SAR
+controller, which may land one code (0.79 %) away. With that code added the worst trimmed error
+is 1.2 % at 27 C and 4.3 % at 0 and 85 C. Start-up holds at the three corners but not under
+mismatch: in a 30-sample run at tt outside CI only 9 samples settled within 10 ms, which is on
+the pending list.
 
 ![load current at tt](doc/img/sine_tt.png)
 
 The plot is the load current of the sine bench at tt, 10 ms after the supplies ramp up, from the
-schematic. `make sine` writes it with `tools/plot_sine.py` (commit 8b18892).
+schematic. `make sine` writes it with `tools/plot_sine.py` (run on commit 51d3c88).
 
 The model row, the logic bench and the OpenROAD flow rows have no figure yet. They are listed
 with the layout, the planted faults and the other parts still to come in `signoff/pending`, so
