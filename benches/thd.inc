@@ -22,6 +22,12 @@ tran $&tstep $&tstop 0 $&tstep
 fourier $&fsig v(load)
 let thd_pct = thd11
 let amp_ua = fourier11[1][1]/rload*1e6
+
+* a dead or clipped driver can show a low THD on a tiny fundamental, so that counts as a fail
+if (amp_ua lt 300) | (amp_ua gt 800)
+  echo "thd: fundamental $&amp_ua uA is outside 300 to 800 uA"
+  let thd_pct = 100
+end
 echo "thd_pct = $&thd_pct"
 echo "amp_ua = $&amp_ua"
 .endc
