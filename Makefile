@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics rtl test signoff sine check clean
+.PHONY: all netlists layout rtl test signoff sine check clean
 
 all: netlists rtl
 
@@ -21,19 +21,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# schematics are written from their device lists; signoff compares these with the committed ones
-SOURCES := $(wildcard xschem/src/*.py)
-SYMBOLS := $(wildcard xschem/*.sym)
-schematics: $(SOURCES:xschem/src/%.py=build/sch/%.sch)
-all: schematics
+# layouts are drawn by their own Magic scripts, one per cell, run in build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kx_*.tcl))
 
-# a sub-cell's pins are read from its symbol, which lies beside the schematic
-build/sch/%.sch: xschem/src/%.py tools/schematic.py $(SYMBOLS:xschem/%=build/sch/%)
-	$(PYTHON) tools/schematic.py $< $@
+layout: $(LAYOUTS)
+all: layout
 
-build/sch/%.sym: xschem/%.sym
-	@mkdir -p build/sch
-	cp $< $@
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
 
 rtl: build/rtl/sar_trim_tb
 
