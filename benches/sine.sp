@@ -19,11 +19,18 @@ rgrid grid 0 1k
 
 .control
 set num_threads=1
-save v(out) v(load)
+save v(out) v(load) v(vcm)
 tran 1u $&tstop 0 20u
 meas tran out_before_v find v(out) at=$&tcheck
+meas tran vcm_before_v find v(vcm) at=$&tcheck
 fourier $&fsig v(load)
 let amp_ua = fourier11[1][1]/rload*1e6
+
+* the sine must start on a driver that has settled from power-up
+if abs(out_before_v - vcm_before_v) gt 0.03
+  echo "sine: out is $&out_before_v V before the sine starts, not within 30 mV of vcm"
+  let amp_ua = 0
+end
 echo "amp_ua = $&amp_ua"
 echo "out_before_v = $&out_before_v"
 wrdata sine_load.txt v(load)

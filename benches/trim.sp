@@ -1,4 +1,4 @@
-KARDIX trimmed amplitude: trim at 27 C and 3.3 V by an AC sweep of 64 codes, then measure
+KARDIX trimmed amplitude: trim at 27 C and 3.3 V by the controller's search in AC, then measure
 .param pwr0=1 code=32 rload=500 vpk=0.08 fsig=100k
 .include benches/fixture.inc
 .include benches/trim_pins.inc
@@ -29,29 +29,29 @@ let row_temp = v(tempnode)
 set row_vdd = "$&row_vdd"
 set row_temp = "$&row_temp"
 
-* trim point: 27 C, 3.3 V, best of all 64 codes at 100 kHz
-* production trims with the SAR controller, which can land one code away; the datasheet's worst
-* case adds that code (sar_trim measures it)
-set best_code = 0
-set best_err = 1
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alterparam code = $k
+* trim point: 27 C, 3.3 V, six steps MSB first as the controller makes them: a bit is kept
+* while the load amplitude stays above 500 uA, since a higher code is more resistance
+set trim = 0
+foreach bit 32 16 8 4 2 1
+  let trial = $trim + $bit
+  set trial = "$&trial"
+  alterparam code = $trial
   alterparam vdd = 3.3
   reset
   option temp = 27
   ac lin 1 100k 100k
-  let amp = mag(v(load))/rload
-  let err = abs(amp/500u - 1)
-  if err lt $best_err
-    set best_err = "$&err"
-    set best_code = $k
+  let amp_ua = mag(v(load))/rload*1e6
+  echo "trim_step_{$bit}_amp_ua = $&amp_ua"
+  if amp_ua gt 500
+    set trim = $trial
   end
   destroy $curplot
 end
-echo "trim_code = $best_code"
+echo "trim_code = $trim"
+
 
 * the trimmed part at the row's supply and temperature
-alterparam code = $best_code
+alterparam code = $trim
 alterparam vdd = $row_vdd
 reset
 option temp = $row_temp
@@ -59,6 +59,12 @@ tran $&tstep $&tstop 0 $&tstep
 fourier $&fsig v(load)
 let amp_ua = fourier11[1][1]/rload*1e6
 let amp_err_pct = (amp_ua/500 - 1)*100
+
+* a dead or clipped driver must not pass on a lucky code
+if (amp_ua lt 300) | (amp_ua gt 800)
+  echo "trim: amplitude $&amp_ua uA is outside 300 to 800 uA, so the driver is not working"
+  let amp_err_pct = 100
+end
 echo "amp_ua = $&amp_ua"
 echo "amp_err_pct = $&amp_err_pct"
 .endc

@@ -33,7 +33,21 @@ def test_known_impedance(tmp_path):
     assert values["zout_10mhz_kohm"] == pytest.approx(expected_kohm(1e7), rel=0.01)
 
 
-def test_missing_driver_gives_no_figure(tmp_path):
+def test_missing_driver_fails_its_figure(tmp_path):
     result = run_ngspice(zout_deck("* no driver"), tmp_path)
     values = figures(result.stdout)
-    assert "zout_1mhz_kohm" not in values or not math.isfinite(values["zout_1mhz_kohm"])
+    assert values.get("zout_1mhz_kohm", 0) == 0
+    assert values.get("zout_10mhz_kohm", 0) == 0
+
+
+def test_driver_without_x_current_fails_its_figure(tmp_path):
+    line = "xdut vdd 0 vddd inp vcm vrx ibias out trim0 trim1 trim2 trim3 trim4 trim5 zout_known"
+    deck = zout_deck(line)
+    case = os.path.join(tmp_path, "dead.sp")
+    with open(os.path.join(ROOT, "tests/cases/zout_known.sp")) as handle:
+        text = handle.read().replace("gx vdd xs inp vrx 6.25m", "gx vdd xs inp vrx 0")
+    with open(case, "w") as handle:
+        handle.write(text)
+    deck = deck.replace(f"{ROOT}/tests/cases/zout_known.sp", case)
+    values = figures(run_ngspice(deck, tmp_path).stdout)
+    assert values["zout_1mhz_kohm"] == 0
