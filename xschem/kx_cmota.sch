@@ -63,7 +63,8 @@ T {ibp diode, L 2 reference
 for MS3, MRS and MCB} 110 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -560 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 200 0 0 {name=MB1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {wide diode stacked on MB2} 110 235 0 0 0.2 0.2 {}
+T {wide diode stacked on MB2,
+ibn near 2.15 V at tt} 110 235 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 280 0 1 {name=l3 sig_type=std_logic lab=nbs}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 420 0 0 {name=MB2 L=2 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
