@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl test signoff sine check clean
+.PHONY: all netlists layout rtl test signoff sine check clean crossings
 
 all: netlists rtl
 
@@ -78,3 +78,17 @@ check: all
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the crossings of the ranges, outside CI; the table goes to doc/
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
+CROSSING_BENCHES := stab_main stab_cm stab_boost zout gmbw thd1m startup
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim crossings/kardix_crossings.toml $$bench --corner $$corner \
+	        > build/crossings/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
