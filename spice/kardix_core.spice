@@ -28,7 +28,7 @@ xbpi vdd vss dp vrefp gp ibn_bpi ibp_bpi kx_boost
 xbpo vdd vss dp bp gc ibn_bpo ibp_bpo kx_boost
 
 * nmos mirror, m_fb and their boosters
-xmn vdd vss dn out gn gcn a vrefn fbg ibn_mnr kx_mirror_n
+xmn vss dn out gn gcn a vrefn fbg ibn_mnr kx_mirror_n
 xbni vdd vss dn vrefn gn ibn_bni ibp_bni kx_boost
 xbno vdd vss dn a gcn ibn_bno ibp_bno kx_boost
 

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -100 -40 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 500 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} 520 20 0 1 {name=p3 lab=dn}
 C {devices/iopin.sym} 1980 0 0 0 {name=p4 lab=out}

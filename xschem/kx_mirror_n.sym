@@ -11,7 +11,6 @@ L 4 -80 -100 80 -100 {}
 L 4 80 -100 80 100 {}
 L 4 80 100 -80 100 {}
 L 4 -80 100 -80 -100 {}
-L 4 0 -120 0 -100 {}
 L 4 0 100 0 120 {}
 L 4 -100 -60 -80 -60 {}
 L 4 80 -60 100 -60 {}
@@ -21,7 +20,6 @@ L 4 80 -20 100 -20 {}
 L 4 80 20 100 20 {}
 L 4 80 60 100 60 {}
 L 4 -100 60 -80 60 {}
-B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=dn dir=inout}
 B 5 97.5 -62.5 102.5 -57.5 {name=out dir=inout}
@@ -33,7 +31,6 @@ B 5 97.5 57.5 102.5 62.5 {name=fbg dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=ibn_ref dir=inout}
 T {@name} 85 -125 0 0 0.2 0.2 {}
 T {@symname} -45 -10 0 0 0.2 0.2 {}
-T {vdd} 5 -95 0 0 0.12 0.12 {}
 T {vss} 5 85 0 0 0.12 0.12 {}
 T {dn} -75 -67 0 0 0.12 0.12 {}
 T {gn} -75 -27 0 0 0.12 0.12 {}
