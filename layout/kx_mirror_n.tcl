@@ -43,12 +43,14 @@ proc drop {net x top {from m2}} {
     if {$from eq "m1"} {via 1 $x $top; via 2 $x $top}
     rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$top + 0.4}]
     via 2 $x $y
-    lappend ::drops $x
+    lappend ::reach($net) $x
 }
 
 # finger groups side by side from (x, y), each {name fingers drain}; a drain of
-# "dummy" ties every terminal to the source. Each strip takes a first via to the
-# strap of its net, and straps maps net to height. The generator puts the first
+# "dummy" ties every terminal to the source. Sources take the even strips, the
+# outer ones included, and drains the odd ones, as the schematic's junction areas
+# assume. Each strip takes a first via to the strap of its net, and straps maps
+# net to height. The generator puts the first
 # strip 0.03 um in from its edge and the gate pads 0.05 um above it.
 # Returns the right edge and the x extent of the gate bar.
 proc bank {x y w l groups straps source} {
@@ -61,7 +63,7 @@ proc bank {x y w l groups straps source} {
         box ${x}um ${y}um ${x}um ${y}um
         magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 $name {*}$p
         for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {($k % 2 || $drain eq "dummy") ? $source : $drain}]
+            set net [expr {($k % 2 && $drain ne "dummy") ? $drain : $source}]
             via 1 [expr {$x + 0.145 + $k * $pitch}] [expr {$y + [dict get $straps $net]}] 0.26 0.8
         }
         if {$drain eq "dummy"} {
@@ -127,20 +129,20 @@ drop fbg [expr {($g0 + $g1) / 2}] [expr {$y0 - 0.2}] m1
 drop a [expr {$x0 + 2.3}] [expr {$y0 + 4.2}]
 drop sfb [expr {$x0 + 3.7}] [expr {$y0 + 1.7}]
 
-# resistors in 21.5 um strips joined on first metal: R1 as six strips and R2 as two,
-# then R3 and RFB
+# resistors: R1 as three 43 um strips in series and R2 as one, joined on first
+# metal, then R3 and RFB. Each strip brings its own contact heads of about 220 ohm,
+# so R1 reads 2 % above the single strip of the schematic.
 set x0 [expr {$x1 + 6.4}]
-set p [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {l 21.5 nx 8 guard 0}]
+set p [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {l 43 nx 4 guard 0}]
 box ${x0}um ${y0}um ${x0}um ${y0}um
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 r12 {*}$p
-for {set k 0} {$k < 7} {incr k} {
-    set y [expr {$k % 2 ? $y0 + 0.03 : $y0 + 23.525}]
+foreach {k y} [list 0 [expr {$y0 + 45.025}] 1 [expr {$y0 + 0.03}] 2 [expr {$y0 + 45.025}]] {
     rect m1 [expr {$x0 + $k * 1.89 + 0.05}] $y [expr {$x0 + ($k + 1) * 1.89 + 1.36}] [expr {$y + 2.105}]
 }
 drop vss [expr {$x0 + 0.705}] [expr {$y0 + 1.0}] m1
-drop ibn_ref [expr {$x0 + 5 * 1.89 + 1.6}] [expr {$y0 + 1.0}] m1
-drop vrefn [expr {$x0 + 7 * 1.89 + 0.705}] [expr {$y0 + 1.0}] m1
-set x3 [expr {$x0 + 8 * 1.89 + 0.6}]
+drop ibn_ref [expr {$x0 + 5.2}] [expr {$y0 + 46.1}] m1
+drop vrefn [expr {$x0 + 3 * 1.89 + 0.705}] [expr {$y0 + 1.0}] m1
+set x3 [expr {$x0 + 4 * 1.89 + 0.6}]
 set p [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {l 17 nx 1 guard 0}]
 box ${x3}um ${y0}um ${x3}um ${y0}um
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 r3 {*}$p
@@ -157,31 +159,33 @@ via 1 [expr {$x4 + 1.425}] [expr {$y0 + 5.9}]
 rect m2 [expr {$x4 + 1.1}] [expr {$y0 + 5.6}] [expr {$x4 + 2.6}] [expr {$y0 + 6.2}]
 drop sfb [expr {$x4 + 2.3}] [expr {$y0 + 5.9}]
 set x1 [expr {$x4 + 2.85}]
-ring [expr {$x0 - 1.2}] [expr {$y0 - 1.6}] [expr {$x1 + 1.2}] [expr {$y0 + 26.66}]
+ring [expr {$x0 - 1.2}] [expr {$y0 - 1.6}] [expr {$x1 + 1.2}] [expr {$y0 + 48.16}]
 drop vss [expr {$x0 + 3.0}] [expr {$y0 - 1.6}] m1
 
-# capacitors: top plate on fourth metal, bottom plate on third
-proc cap {name x y size top bottom} {
+# capacitors: top plate on fourth metal, bottom plate on third, each dropped in
+# its own lane at xtop and xbottom
+proc cap {name x y size top bottom xtop xbottom} {
     set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $size l $size]]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
     # the top plate's tab lands its via 2 um below the plate, since capm.11 keeps
     # unrelated third metal 1.34 um from the capacitor
-    set xt [expr {$x + 1.0}]
-    rect m4 [expr {$xt - 0.5}] [expr {$y - 2.5}] [expr {$xt + 0.5}] [expr {$y + 1.0}]
-    via 3 $xt [expr {$y - 2.0}]
-    drop $top $xt [expr {$y - 2.0}] m3
-    drop $bottom [expr {$x + 2.4}] [expr {$y + 0.5}] m3
-    return [expr {$x + $size + 1.86}]
+    rect m4 [expr {$xtop - 0.5}] [expr {$y - 2.5}] [expr {$xtop + 0.5}] [expr {$y + 1.0}]
+    via 3 $xtop [expr {$y - 2.0}]
+    drop $top $xtop [expr {$y - 2.0}] m3
+    drop $bottom $xbottom [expr {$y + 0.5}] m3
 }
-set x [cap c1 [expr {$x1 + 4.0}] $y0 16 vrefn vss]
-set x [cap c2 [expr {$x + 2.0}] $y0 14 dn cz]
-set x [cap c3 [expr {$x + 2.0}] $y0 6 gcn vss]
 
-# bus and port labels
-set xmax [expr {[tcl::mathfunc::max {*}$drops] + 1.0}]
+# C1 and C2 sit above the transistor groups, with their lanes clear of the groups' drops
+cap c1 0.5 17.0 16 vrefn vss 15.5 16.9
+cap c2 20.36 17.0 14 dn cz 26.8 28.2
+cap c3 [expr {$x1 + 4.0}] $y0 6 gcn vss [expr {$x1 + 5.0}] [expr {$x1 + 6.4}]
+
+# bus tracks end at their last drop, to keep their capacitance low, and the ports
+# are labelled at their left ends
 foreach net $nets {
     set y $track($net)
+    set xmax [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.6}]
     rect m2 -1.0 [expr {$y - 0.6}] $xmax [expr {$y + 0.6}]
     if {$net ni {sfb cz}} {
         box -1.0um [expr {$y - 0.6}]um 1.0um [expr {$y + 0.6}]um

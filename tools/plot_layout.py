@@ -27,7 +27,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args()
 
     layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
