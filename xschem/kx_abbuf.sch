@@ -6,6 +6,18 @@ S {}
 E {}
 T {bias} -200 -480 0 0 0.3 0.3 {}
 T {input followers and output pair, class-AB diamond} 300 -480 0 0 0.3 0.3 {}
+T {wire loads: block sketched at 70 x 60 um, metal2 0.3 um wide at 81 aF/um
+(sky130A.tech metal2 areacap 17.5 aF/um2 plus two edges of 37.76 aF/um)} 300 -450 0 0 0.2 0.2 {}
+T {gp: M11 and M3 to
+the gate strap of
+M15, 60 um} 660 110 0 0 0.2 0.2 {}
+T {gn: M12 and M4 to
+the gate strap of
+M14, 50 um} 960 20 0 0 0.2 0.2 {}
+T {x: M14 and M15 sources
+to the port, 80 um of
+metal2 2 um wide at
+110 aF/um} 560 -80 0 0 0.2 0.2 {}
 T {bias diode for the
 10 uA ibp reference} 30 -385 0 0 0.2 0.2 {}
 T {bias diode for the
@@ -67,7 +79,9 @@ N 420 60 420 170 {}
 N 420 230 420 400 {}
 N 420 200 540 200 {}
 N 540 200 540 400 {}
-N 420 60 640 60 {}
+N 420 60 520 60 {}
+N 520 60 640 60 {}
+N 520 60 520 90 {}
 N 640 60 640 200 {}
 N 640 200 780 200 {}
 N 820 -230 820 -300 {}
@@ -81,7 +95,9 @@ N 700 -100 820 -100 {}
 N 820 200 940 200 {}
 N 940 200 940 100 {}
 N 940 100 820 100 {}
-N 820 0 720 0 {}
+N 820 0 700 0 {}
+N 700 0 620 0 {}
+N 700 0 700 20 {}
 N 820 230 820 300 {}
 N 1220 -230 1220 -400 {}
 N 1220 -200 1340 -200 {}
@@ -90,7 +106,9 @@ N 1180 -200 1140 -200 {}
 N 1220 -170 1220 -100 {}
 N 1220 -100 1220 100 {}
 N 1220 100 1220 170 {}
-N 1220 -100 900 -100 {}
+N 1220 -100 1060 -100 {}
+N 1060 -100 900 -100 {}
+N 1060 -100 1060 -70 {}
 N 900 -100 900 -200 {}
 N 900 -200 860 -200 {}
 N 1220 200 1340 200 {}
@@ -101,7 +119,13 @@ N 1180 200 1140 200 {}
 C {devices/iopin.sym} -200 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 400 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 0 0 0 {name=p3 lab=v2}
-C {devices/iopin.sym} 720 0 0 1 {name=p4 lab=x}
+C {devices/iopin.sym} 620 0 0 1 {name=p4 lab=x}
+C {devices/capa.sym} 520 120 0 0 {name=Cwgp m=1 value=5f}
+C {devices/lab_pin.sym} 520 150 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1060 -40 0 0 {name=Cwgn m=1 value=4f}
+C {devices/lab_pin.sym} 1060 -10 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 700 50 0 0 {name=Cwx m=1 value=9f}
+C {devices/lab_pin.sym} 700 80 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/opin.sym} 820 -300 0 0 {name=p5 lab=dp}
 C {devices/opin.sym} 820 300 0 0 {name=p6 lab=dn}
 C {devices/ipin.sym} -200 120 0 0 {name=p7 lab=ibn}

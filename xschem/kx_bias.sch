@@ -7,6 +7,42 @@ E {}
 T {reference and wide-swing cascode bias} -240 -800 0 0 0.3 0.3 {}
 T {ibn sources, one per user} 1800 -800 0 0 0.3 0.3 {}
 T {ibp sinks, one per user} 1800 770 0 0 0.3 0.3 {}
+T {wire loads: block sketched at 420 x 80 um, generator at the left, then one
+pmos row and one nmos row of output branches. Each bias line runs along its
+row in metal2 0.3 um wide at 81 aF/um (sky130A.tech metal2 areacap
+17.5 aF/um2 plus two edges of 37.76 aF/um)} 1560 -220 0 0 0.2 0.2 {}
+T {vbp: MPR and the
+MPO gates along the
+pmos row, 400 um} 1570 80 0 0 0.2 0.2 {}
+T {vcp: MPCR, MPC and
+the MPCO gates along
+the row, 400 um} 1730 80 0 0 0.2 0.2 {}
+T {vcn: the nmos
+cascode gates along
+the row, 200 um} 1890 80 0 0 0.2 0.2 {}
+T {ibias: the nmos
+source gates along
+the row, 200 um} 2050 80 0 0 0.2 0.2 {}
+N 1600 -80 1600 -30 {}
+N 1760 -80 1760 -30 {}
+N 1920 -80 1920 -30 {}
+N 2080 -80 2080 -30 {}
+N 1600 30 1600 60 {}
+N 1760 30 1760 60 {}
+N 1920 30 1920 60 {}
+N 2080 30 2080 60 {}
+N 1600 60 1760 60 {}
+N 1760 60 1920 60 {}
+N 1920 60 2080 60 {}
+C {devices/lab_pin.sym} 1600 -80 0 0 {name=l15 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1760 -80 0 0 {name=l16 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1920 -80 0 0 {name=l17 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 2080 -80 0 0 {name=l18 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1600 60 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1600 0 0 0 {name=Cwvbp m=1 value=32f}
+C {devices/capa.sym} 1760 0 0 0 {name=Cwvcp m=1 value=32f}
+C {devices/capa.sym} 1920 0 0 0 {name=Cwvcn m=1 value=16f}
+C {devices/capa.sym} 2080 0 0 0 {name=Cwibias m=1 value=16f}
 T {cascode, sized like
 the output cascodes
 so the copies match} 30 425 0 0 0.2 0.2 {}

@@ -6,6 +6,24 @@ S {}
 E {}
 T {bias} -200 -560 0 0 0.3 0.3 {}
 T {differential-difference input with cascoded mirror load} 560 -560 0 0 0.3 0.3 {}
+T {wire loads: block sketched at 110 x 90 um, metal2 0.3 um wide at 81 aF/um
+(sky130A.tech metal2 areacap 17.5 aF/um2 plus two edges of 37.76 aF/um)} 560 -530 0 0 0.2 0.2 {}
+T {nd: across the quad,
+to M10 and the mirror
+gates, 100 um} 400 -90 0 0 0.2 0.2 {}
+T {n1: across the quad,
+to Mcg and on to
+M12, 120 um} 2030 40 0 0 0.2 0.2 {}
+T {nc: Mcg to the bottom
+plate of C1, 40 um} 1760 -170 0 0 0.2 0.2 {}
+T {v2: M12 and M13 to
+C1 and the port, 40 um} 2330 100 0 0 0.2 0.2 {}
+T {tail_a: across the
+quad and down to M3,
+65 um} 460 160 0 0 0.2 0.2 {}
+T {tail_b: across the
+quad and down to M4,
+65 um} 1360 220 0 0 0.2 0.2 {}
 T {second stage} 2100 -560 0 0 0.3 0.3 {}
 T {terminates ibp} 30 -465 0 0 0.2 0.2 {}
 T {bias diode for the
@@ -31,7 +49,7 @@ T {load, equal to M9
 for a 1:1 mirror} 1560 -350 0 0 0.2 0.2 {}
 T {common gate, low gm
 puts the zero near
-40 MHz} 1560 -150 0 0 0.2 0.2 {}
+40 MHz} 1560 -130 0 0 0.2 0.2 {}
 T {c_c, bottom plate on
 the low-impedance node} 1830 -225 0 0 0.2 0.2 {}
 T {equal to M5, so the
@@ -125,6 +143,9 @@ N 920 -180 1060 -180 {}
 N 1060 -180 1380 -180 {}
 N 1060 -180 1060 -140 {}
 N 1150 -100 1150 -300 {}
+N 540 -100 620 -100 {}
+N 540 -100 540 -70 {}
+N 540 -10 540 10 {}
 N 620 -100 880 -100 {}
 N 880 -100 1020 -100 {}
 N 1020 -100 1150 -100 {}
@@ -132,7 +153,9 @@ N 620 30 620 -100 {}
 N 1020 30 1020 -100 {}
 N 1420 -270 1420 -240 {}
 N 1420 -240 1420 -210 {}
-N 1420 -240 1800 -240 {}
+N 1420 -240 1700 -240 {}
+N 1700 -240 1800 -240 {}
+N 1700 -240 1700 -210 {}
 N 1800 -240 1800 -270 {}
 N 1800 -330 1800 -380 {}
 N 1800 -380 2080 -380 {}
@@ -142,7 +165,9 @@ N 1420 -150 1420 -60 {}
 N 1420 -60 1420 30 {}
 N 1420 -60 1820 -60 {}
 N 1820 30 1820 -60 {}
-N 1820 -60 2120 -60 {}
+N 1820 -60 2000 -60 {}
+N 2000 -60 2120 -60 {}
+N 2000 -60 2000 -30 {}
 N 2120 -60 2120 -300 {}
 N 2120 -300 2180 -300 {}
 N 580 60 520 60 {}
@@ -154,11 +179,15 @@ N 1020 60 1140 60 {}
 N 1420 60 1540 60 {}
 N 1820 60 1940 60 {}
 N 620 90 620 140 {}
-N 620 140 820 140 {}
+N 620 140 700 140 {}
+N 700 140 820 140 {}
+N 700 140 700 170 {}
 N 820 140 1420 140 {}
 N 1420 90 1420 140 {}
 N 1020 90 1020 190 {}
-N 1020 190 1620 190 {}
+N 1020 190 1300 190 {}
+N 1300 190 1620 190 {}
+N 1300 190 1300 220 {}
 N 1620 190 1820 190 {}
 N 1820 90 1820 190 {}
 N 820 270 820 140 {}
@@ -177,7 +206,9 @@ N 2340 -300 2340 -480 {}
 N 2220 -270 2220 -240 {}
 N 2220 -240 2220 0 {}
 N 2220 0 2220 230 {}
-N 2220 0 2400 0 {}
+N 2220 0 2300 0 {}
+N 2300 0 2400 0 {}
+N 2300 0 2300 30 {}
 N 2220 290 2220 440 {}
 N 2220 260 2340 260 {}
 N 2340 260 2340 440 {}
@@ -203,6 +234,18 @@ C {devices/lab_pin.sym} 1940 60 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1540 -180 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1400 -400 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 540 -40 0 0 {name=Cwnd m=1 value=8f}
+C {devices/lab_pin.sym} 540 10 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2000 0 0 0 {name=Cwn1 m=1 value=10f}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1700 -180 0 0 {name=Cwnc m=1 value=3f}
+C {devices/lab_pin.sym} 1700 -150 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2300 60 0 0 {name=Cwv2 m=1 value=3f}
+C {devices/lab_pin.sym} 2300 90 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 700 200 0 0 {name=Cwta m=1 value=5f}
+C {devices/lab_pin.sym} 700 230 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1300 250 0 0 {name=Cwtb m=1 value=5f}
+C {devices/lab_pin.sym} 1300 280 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=M1 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M17 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

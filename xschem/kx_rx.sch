@@ -6,6 +6,21 @@ S {}
 E {}
 T {string, 200 ohm from x to vrx} -200 -660 0 0 0.3 0.3 {}
 T {sense tree} 1080 -660 0 0 0.3 0.3 {}
+T {wire loads from a sketch of the block at 260 x 110 um: the string folded into eight columns,
+one per group, each with its eight first-level switches beside it, the second-level switches
+in a row above the columns, and the kelvin switches at the vrx end next to the ports.
+Metal2 0.3 um wide at 81 aF/um (sky130A.tech metal2 areacap 17.5 aF/um2 plus two edges of 37.76 aF/um)} 1080 -620 0 0 0.2 0.2 {}
+T {sense: along the row of
+second-level switches to
+the port, 260 um} 1960 -110 0 0 0.2 0.2 {}
+T {mid: along each group
+of 8 switches to its
+second-level switch,
+85 um each} 1620 -100 0 0 0.2 0.2 {}
+T {bottom: kelvin switches
+to the port, 40 um} 1960 300 0 0 0.2 0.2 {}
+T {kelvin: between the two
+kelvin switches, 15 um} 1420 320 0 0 0.2 0.2 {}
 T {select inverters} 1060 440 0 0 0.3 0.3 {}
 T {upper block, 6 units
 of 490 ohm in parallel,
@@ -70,6 +85,9 @@ N 1740 -220 1680 -220 {bus=true}
 N 1740 -180 1680 -180 {bus=true}
 N 1860 -180 1920 -180 {bus=true}
 N 1860 -220 2100 -220 {}
+N 2100 -220 2200 -220 {}
+N 2100 -220 2100 -190 {}
+N 1500 -120 1500 -90 {bus=true}
 N 1800 -140 1800 0 {}
 N 900 0 900 180 {}
 N 900 180 1140 180 {}
@@ -80,10 +98,14 @@ N 1600 300 1200 300 {}
 N 1600 260 1600 300 {}
 N 1140 220 1100 220 {}
 N 1260 220 1300 220 {}
-N 1260 180 1540 180 {}
+N 1260 180 1400 180 {}
+N 1400 180 1540 180 {}
+N 1400 180 1400 210 {}
 N 1540 220 1500 220 {}
 N 1660 220 1700 220 {}
 N 1660 180 2100 180 {}
+N 2100 180 2200 180 {}
+N 2100 180 2100 210 {}
 N 900 500 1220 500 {}
 N 1220 500 1340 500 {}
 N 1340 500 1820 500 {}
@@ -124,8 +146,17 @@ C {devices/iopin.sym} 900 500 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 900 900 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 -500 0 1 {name=p3 lab=x}
 C {devices/iopin.sym} -200 0 0 1 {name=p4 lab=vrx}
-C {devices/opin.sym} 2100 -220 0 0 {name=p5 lab=sense}
-C {devices/opin.sym} 2100 180 0 0 {name=p6 lab=bottom}
+C {devices/opin.sym} 2200 -220 0 0 {name=p5 lab=sense}
+C {devices/opin.sym} 2200 180 0 0 {name=p6 lab=bottom}
+C {devices/capa.sym} 2100 -160 0 0 {name=Cwsense m=1 value=21f}
+C {devices/lab_pin.sym} 2100 -130 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2100 240 0 0 {name=Cwbottom m=1 value=3f}
+C {devices/lab_pin.sym} 2100 270 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1400 240 0 0 {name=Cwkelvin m=1 value=1f}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 -60 0 0 {name=Cwmid[0..7] m=1 value=7f}
+C {devices/lab_pin.sym} 1500 -120 0 0 {name=l25 sig_type=std_logic lab=mid[0..7]}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/ipin.sym} 1660 700 0 0 {name=p7 lab=sel_hi[0..7]}
 C {devices/ipin.sym} 1060 700 0 0 {name=p8 lab=sel_lo[0..7]}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l1 sig_type=std_logic lab=vss}
