@@ -4,10 +4,10 @@
 
 * bias
 xbias vdd vss ibias ibn_op ibn_buf ibn_bpi ibn_bpo ibn_bni ibn_bno ibn_mnr ibn_cm
-+ ibp_op ibp_buf ibp_bpi ibp_bpo ibp_bni ibp_bno ibp_mpr ibp_mpb ibp_cm kx_bias
++ ibp_buf ibp_bpi ibp_bpo ibp_bni ibp_bno ibp_mpr ibp_mpb ibp_cm kx_bias
 
 * x path
-xop vdd vss inp vcm sense bottom v2 ibn_op ibp_op kx_opamp
+xop vdd vss inp vcm sense bottom v2 ibn_op kx_opamp
 xbuf vdd vss v2 x dp dn ibn_buf ibp_buf kx_abbuf
 xrx vdd vss x vrx sense bottom sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 kx_rx

@@ -19,10 +19,10 @@ the MPCO gates along
 the row, 400 um} 1730 80 0 0 0.2 0.2 {}
 T {vcn: the nmos
 cascode gates along
-the row, 200 um} 1890 80 0 0 0.2 0.2 {}
+the row, 190 um} 1890 80 0 0 0.2 0.2 {}
 T {ibias: the nmos
 source gates along
-the row, 200 um} 2050 80 0 0 0.2 0.2 {}
+the row, 190 um} 2050 80 0 0 0.2 0.2 {}
 N 1600 -80 1600 -30 {}
 N 1760 -80 1760 -30 {}
 N 1920 -80 1920 -30 {}
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 2080 -80 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1600 60 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 0 0 0 {name=Cwvbp m=1 value=32f}
 C {devices/capa.sym} 1760 0 0 0 {name=Cwvcp m=1 value=32f}
-C {devices/capa.sym} 1920 0 0 0 {name=Cwvcn m=1 value=16f}
-C {devices/capa.sym} 2080 0 0 0 {name=Cwibias m=1 value=16f}
+C {devices/capa.sym} 1920 0 0 0 {name=Cwvcn m=1 value=15f}
+C {devices/capa.sym} 2080 0 0 0 {name=Cwibias m=1 value=15f}
 T {cascode, sized like
 the output cascodes
 so the copies match} 30 425 0 0 0.2 0.2 {}
@@ -206,7 +206,7 @@ C {devices/iopin.sym} -240 -700 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -240 700 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -240 300 0 0 {name=p3 lab=ibias}
 C {devices/opin.sym} 2300 -260 0 0 {name=p4 lab=ibn_op,ibn_buf,ibn_bpi,ibn_bpo,ibn_bni,ibn_bno,ibn_mnr,ibn_cm}
-C {devices/opin.sym} 2300 260 0 0 {name=p5 lab=ibp_op,ibp_buf,ibp_bpi,ibp_bpo,ibp_bni,ibp_bno,ibp_mpr,ibp_mpb,ibp_cm}
+C {devices/opin.sym} 2300 260 0 0 {name=p5 lab=ibp_buf,ibp_bpi,ibp_bpo,ibp_bni,ibp_bno,ibp_mpr,ibp_mpb,ibp_cm}
 C {devices/lab_pin.sym} -60 380 0 0 {name=l1 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 280 560 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l3 sig_type=std_logic lab=vcn}
@@ -236,5 +236,5 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 380 0 0 {name=MNCC L=1 W=10 nf=1 mult=1
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 560 0 0 {name=MNC L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -560 0 0 {name=MPO_op,MPO_buf,MPO_bpi,MPO_bpo,MPO_bni,MPO_bno,MPO_mnr,MPO_cm L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -380 0 0 {name=MPCO_op,MPCO_buf,MPCO_bpi,MPCO_bpo,MPCO_bni,MPCO_bno,MPCO_mnr,MPCO_cm L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 380 0 0 {name=MNCO_op,MNCO_buf,MNCO_bpi,MNCO_bpo,MNCO_bni,MNCO_bno,MNCO_mpr,MNCO_mpb,MNCO_cm L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 560 0 0 {name=MNO_op,MNO_buf,MNO_bpi,MNO_bpo,MNO_bni,MNO_bno,MNO_mpr,MNO_mpb,MNO_cm L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 380 0 0 {name=MNCO_buf,MNCO_bpi,MNCO_bpo,MNCO_bni,MNCO_bno,MNCO_mpr,MNCO_mpb,MNCO_cm L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 560 0 0 {name=MNO_buf,MNO_bpi,MNO_bpo,MNO_bni,MNO_bno,MNO_mpr,MNO_mpb,MNO_cm L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -25,7 +25,6 @@ T {tail_b: across the
 quad and down to M4,
 65 um} 1360 220 0 0 0.2 0.2 {}
 T {second stage} 2100 -560 0 0 0.3 0.3 {}
-T {terminates ibp} 30 -465 0 0 0.2 0.2 {}
 T {bias diode for the
 10 uA ibn reference} 30 345 0 0 0.2 0.2 {}
 T {weak diode, vbc near
@@ -72,9 +71,7 @@ for speed, w sets n1
 equal to nd} 2230 -465 0 0 0.2 0.2 {}
 T {18x mirror,
 second stage load} 2230 305 0 0 0.2 0.2 {}
-N -200 -480 20 -480 {}
-N 20 -480 140 -480 {}
-N 140 -480 320 -480 {}
+N -200 -480 320 -480 {}
 N 320 -480 440 -480 {}
 N 440 -480 760 -480 {}
 N 760 -480 880 -480 {}
@@ -92,14 +89,6 @@ N 940 440 1620 440 {}
 N 1620 440 1740 440 {}
 N 1740 440 2220 440 {}
 N 2220 440 2340 440 {}
-N 20 -330 20 -480 {}
-N 20 -300 140 -300 {}
-N 140 -300 140 -480 {}
-N 20 -270 20 -220 {}
-N 20 -220 -40 -220 {}
-N -40 -220 -40 -300 {}
-N -40 -300 -20 -300 {}
-N -200 -220 -40 -220 {}
 N 20 330 20 440 {}
 N 20 300 140 300 {}
 N 140 300 140 440 {}
@@ -221,7 +210,6 @@ C {devices/ipin.sym} 920 60 0 0 {name=p5 lab=sense}
 C {devices/ipin.sym} 1720 60 0 0 {name=p6 lab=bottom}
 C {devices/opin.sym} 2400 0 0 0 {name=p7 lab=v2}
 C {devices/ipin.sym} -200 200 0 0 {name=p8 lab=ibn}
-C {devices/ipin.sym} -200 -220 0 0 {name=p9 lab=ibp}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l1 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1060 -140 0 0 {name=l2 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l3 sig_type=std_logic lab=ibn}
@@ -246,7 +234,6 @@ C {devices/capa.sym} 700 200 0 0 {name=Cwta m=1 value=5f}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1300 250 0 0 {name=Cwtb m=1 value=5f}
 C {devices/lab_pin.sym} 1300 280 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=M1 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M17 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 300 0 0 {name=M16 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
