@@ -34,20 +34,38 @@ of three 128 ohm units from
 tap0 to x, the shortest
 drawn unit} 300 -620 0 0 0.2 0.2 {}
 T {first level, eight groups
-of eight, each sel_lo line
-drives its switch in
-every group} 1120 -360 0 0 0.2 0.2 {}
+of eight, each switch
+enabled by its own
+sel_lo and sel_hi} 1120 -360 0 0 0.2 0.2 {}
+T {enable = sel_lo and sel_hi,
+so only the selected first-
+level switch is on and the
+other mid nodes float} 1570 -540 0 0 0.2 0.2 {}
+N 1390 -450 1350 -450 {bus=true}
+N 1390 -410 1350 -410 {bus=true}
+N 1510 -450 1550 -450 {bus=true}
+N 1510 -410 1550 -410 {bus=true}
+N 1450 -490 1450 -520 {}
+N 1450 -370 1450 -340 {}
+C {kx_and2.sym} 1450 -430 0 0 {name=xand[0..63]}
+C {devices/lab_pin.sym} 1350 -450 0 0 {name=l27 sig_type=std_logic lab=8*sel_lob[0..7]}
+C {devices/lab_pin.sym} 1350 -410 0 0 {name=l28 sig_type=std_logic lab=sel_hib[0..7]*8}
+C {devices/lab_pin.sym} 1550 -450 0 1 {name=l29 sig_type=std_logic lab=lo_en[0..63]}
+C {devices/lab_pin.sym} 1550 -410 0 1 {name=l30 sig_type=std_logic lab=lo_enb[0..63]}
+C {devices/lab_pin.sym} 1450 -520 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1450 -340 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {second level,
 sel_hi picks the group} 1720 -360 0 0 0.2 0.2 {}
 T {kelvin path, always on,
 two switches in series
 as in the sense path} 1000 330 0 0 0.2 0.2 {}
-T {drives the pmos
-gates of 8 switches} 1230 505 0 0 0.2 0.2 {}
+T {drives 8 inputs of
+the enable gates} 1230 505 0 0 0.2 0.2 {}
 T {half of the pmos
 for equal drive} 1230 840 0 0 0.2 0.2 {}
-T {drives the pmos
-gate of one switch} 1830 505 0 0 0.2 0.2 {}
+T {drives one switch
+gate and 8 inputs
+of the enable gates} 1830 505 0 0 0.2 0.2 {}
 T {half of the pmos
 for equal drive} 1830 840 0 0 0.2 0.2 {}
 N -200 -500 100 -500 {}
@@ -168,9 +186,9 @@ C {devices/lab_pin.sym} 240 -400 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 -400 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -400 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -220 0 0 {name=l9 sig_type=std_logic lab=tap[0..62],x}
-C {devices/lab_pin.sym} 1080 -180 0 0 {name=l10 sig_type=std_logic lab=8*sel_lo[0..7]}
+C {devices/lab_pin.sym} 1080 -180 0 0 {name=l10 sig_type=std_logic lab=lo_en[0..63]}
 C {devices/lab_pin.sym} 1320 -220 0 1 {name=l11 sig_type=std_logic lab=mid[0..7]*8}
-C {devices/lab_pin.sym} 1320 -180 0 1 {name=l12 sig_type=std_logic lab=8*sel_lob[0..7]}
+C {devices/lab_pin.sym} 1320 -180 0 1 {name=l12 sig_type=std_logic lab=lo_enb[0..63]}
 C {devices/lab_pin.sym} 1680 -220 0 0 {name=l13 sig_type=std_logic lab=mid[0..7]}
 C {devices/lab_pin.sym} 1680 -180 0 0 {name=l14 sig_type=std_logic lab=sel_hi[0..7]}
 C {devices/lab_pin.sym} 1920 -180 0 1 {name=l15 sig_type=std_logic lab=sel_hib[0..7]}
