@@ -14,7 +14,7 @@ all: netlists rtl
 netlists: $(NETLISTS)
 
 # each run gets its own undo store, since parallel xschem runs can cut a netlist short
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \

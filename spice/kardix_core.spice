@@ -35,4 +35,37 @@ xbno vdd vss dn a gcn ibn_bno ibp_bno kx_boost
 * common-mode loop
 xcm vdd vss out vcm fbg a ibn_cm ibp_cm kx_cmota
 
+* estimated wire loads between blocks, metal2 at 81 aF/um (0.3 um wide) or 110 aF/um (2 um wide),
+* from a floorplan with kx_bias along the bottom (420 um), the x path on the left and the mirrors,
+* boosters and kx_cmota on the right; lengths from that sketch
+cw_x x vss 7f
+cw_sense sense vss 7f
+cw_bottom bottom vss 7f
+cw_v2 v2 vss 4f
+cw_dp dp vss 17f
+cw_dn dn vss 17f
+cw_out out vss 22f
+cw_gp gp vss 5f
+cw_gc gc vss 5f
+cw_gn gn vss 5f
+cw_gcn gcn vss 5f
+cw_a a vss 5f
+cw_fbg fbg vss 5f
+cw_ibn_op ibn_op vss 16f
+cw_ibn_buf ibn_buf vss 16f
+cw_ibn_bpi ibn_bpi vss 24f
+cw_ibn_bpo ibn_bpo vss 24f
+cw_ibn_bni ibn_bni vss 24f
+cw_ibn_bno ibn_bno vss 24f
+cw_ibn_mnr ibn_mnr vss 24f
+cw_ibn_cm ibn_cm vss 24f
+cw_ibp_buf ibp_buf vss 16f
+cw_ibp_bpi ibp_bpi vss 24f
+cw_ibp_bpo ibp_bpo vss 24f
+cw_ibp_bni ibp_bni vss 24f
+cw_ibp_bno ibp_bno vss 24f
+cw_ibp_mpr ibp_mpr vss 24f
+cw_ibp_mpb ibp_mpb vss 24f
+cw_ibp_cm ibp_cm vss 24f
+
 .ends kardix_core
