@@ -196,3 +196,28 @@ Start-up under mismatch, second round
    The next step is a class-AB divider whose halves are copied in devices of one length and
    polarity, with a standing current in each half, so that the loop gain near balance is defined
    and the integrator keeps the margin of today's circuit.
+
+Support cells, second round
+---------------------------
+
+Bias pins of the mirrors
+   kx_mirror_n holds its reference pin ibn_mnr at 0.3 V and kx_mirror_p holds ibp_mpr at
+   vdd - 0.34 V, outside the 0.7 V window that kx_bias had been checked over. The bias_pins
+   bench holds those two outputs at their own levels and their twins at 1.5 V. The cascoded
+   outputs differ by 0.045 to 0.052 % at the three corners (``signoff sim signoff/kardix.toml
+   bias_pins``, schematic), so no change was needed. The first version of the bench included the
+   driver fixture, whose input resistor is left unconnected without the driver, and its
+   operating point settled on a false solution 7 % high. A power-up transient of the same deck
+   gave the figures above, and the bench now defines its own sources.
+
+Unused op-amp bias
+   kx_opamp terminated its ibp bias current in a diode that biased nothing. The diode, the pin
+   and the matching sink of kx_bias were removed, which saves 10 uA (idd 1.672 to 1.662 mA at tt,
+   schematic).
+
+Sense path pole at the middle codes
+   Each first-level switch of kx_rx is now enabled by its group as well (a NOR of sel_lob and
+   sel_hib with an inverter, the sub-cell kx_and2), so only the selected switch is on. At
+   ss, 0 C, 3.0 V the pole is 116 to 125 MHz at codes 8 to 44 (97 to 105 MHz before), and the
+   main loop keeps 63.6 deg at slow (61.1 deg before, worst at code 32 and the positive peak).
+   The pole is still below the 150 MHz budget at the middle codes.
