@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the driver was reviewed before design by reviewers who had no part in it, working
-concrete cases by hand. A second review of the plan found four more cases. The table keeps each
+concrete cases by hand. A second review of the plan found four more cases, and a review of the
+first whole circuit found six more (S-5 to S-11). The table keeps each
 finding, what was done about it and the run that covers it. The benches named are in
 ``benches/`` and run in ``signoff run signoff/kardix.toml``; results are on the schematic.
 
@@ -55,4 +56,36 @@ S-4    R_X segments of 1.27 ohm cannot be drawn   serious   The upper 80 ohm is 
                                                             across it, each segment three 5.73 x 1 um       corner; kx_rx is not drawn yet
                                                             units in parallel. The taps are the
                                                             divider's nodes
+S-5    21 of 30 mismatch dies at tt did not       blocker   Not fixed. Three redesigns of the start-up      startup_mismatch (30 dies at each corner,
+       settle within 10 ms of power-up, and the             and integrator of kx_cmota were simulated       project row), untrimmed_offset; both on the
+       output's offset at the operating point               and none kept (design notes). The integrator    pending list
+       was 133 mV sigma                                     offset (about 60 mV sigma) and the start-up
+                                                            preset both have to change
+S-6    zout was measured at quiescence only;      serious   zout measures at quiescence and at both         zout at every corner, tests/test_zout.py with
+       at the peaks it falls to 337 kohm at                 peaks (servo on) and prints the worst. A        a known driver and a driver without X current
+       1 MHz and 37 kohm at 10 MHz (tt)                     state gives no figure unless out is within
+                                                            50 mV of vcm, the X current within 100 uA
+                                                            of 500 uA and the transconductance within
+                                                            20 % of 1/160 ohm
+S-7    gmbw ran at code 32 only and normalised    serious   gmbw runs codes 0, 32 and 63 and prints the     gmbw at every corner
+       to itself                                            worst. Each code's 100 kHz transconductance
+                                                            must lie within 10 % of 1/R_tap, with R_tap
+                                                            read from the tap voltage and the X current
+                                                            in the same run
+S-8    The trim bench took the best of 64 codes   serious   The bench runs the controller's search in AC    trim at every corner and row supply and
+       and cost most of CI                                  (six points, MSB first, a bit kept while the    temperature
+                                                            amplitude is above 500 uA) and measures with
+                                                            that code
+S-9    compliance, idd, untrimmed and sine could  serious   compliance fails a fundamental outside 300 to   compliance, idd, untrimmed, sine
+       pass with the driver dead                            800 uA at any frequency, idd fails below
+                                                            450 uA of load current, untrimmed fails when
+                                                            out sits more than 200 mV from vcm, sine
+                                                            fails when out is not within 30 mV of vcm
+                                                            before the sine starts
+S-10   No schematic carried a wire load           serious   Estimated metal2 loads on the long nets         stab_main at slow (63.4 deg), startup at tt
+                                                            inside the schematic-only leaves and on the
+                                                            nets between blocks; drawn cells take theirs
+                                                            from extraction
+S-11   The schematics were grids written by a     serious   Every leaf redrawn by hand with wires and its   netgen against the previous netlists, match
+       program                                              own symbol; the writer is removed               for every leaf
 =====  =========================================  ========  =============================================  ===============================================
