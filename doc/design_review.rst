@@ -33,9 +33,8 @@ DR-4   A one-pole CM OTA cannot meet crossover,   blocker   Integrator on fbg pl
                                                             of the load current
 DR-5   Start-up on a 25 uA pre-bias takes 12 ms   serious   100 uA pre-bias under the PMOS cascode, M_FB    startup at every corner with the load
        or never ends, and the integrator winds              for 60 to 140 uA, clamps on the integrator      returned to vss, and sine from power-up.
-       up                                                   and on fbg, a clamp raise during the charge.    Run once outside CI over 30 mismatch
-                                                            Still open under mismatch, see the design       samples at tt: 9 of 30 settle within 10 ms,
-                                                            notes                                           so the case is on the pending list
+       up                                                   and on fbg, a clamp raise during the charge.    startup_mismatch over 30 dies at each
+                                                            Made robust under mismatch by S-5               corner
 DR-6   The zout bench read R_L instead of the     serious   The bench drives the load side and measures     zout, and tests/test_zout.py with 100 kohm
        driver                                               the driver's pin current through a 0 V          parallel 1 pF in place of the driver (within
                                                             source                                          1 % at 1 MHz and 10 MHz)
@@ -56,11 +55,12 @@ S-4    R_X segments of 1.27 ohm cannot be drawn   serious   The upper 80 ohm is 
                                                             across it, each segment three 5.73 x 1 um       corner; kx_rx is not drawn yet
                                                             units in parallel. The taps are the
                                                             divider's nodes
-S-5    21 of 30 mismatch dies at tt did not       blocker   Not fixed. Three redesigns of the start-up      startup_mismatch (30 dies at each corner,
-       settle within 10 ms of power-up, and the             and integrator of kx_cmota were simulated       project row), untrimmed_offset; both on the
-       output's offset at the operating point               and none kept (design notes). The integrator    pending list
-       was 133 mV sigma                                     offset (about 60 mV sigma) and the start-up
-                                                            preset both have to change
+S-5    21 of 30 mismatch dies at tt did not       blocker   The clamp raise of kx_cmota lets go when vf     startup_mismatch (30 dies at each corner,
+       settle within 10 ms of power-up, and the             passes 0.9 vcm, and a start current charges     project row), untrimmed_offset (30 dies,
+       output's offset at the operating point               out while it is on. The integrator copies its   project row), startup at every corner,
+       was 133 mV sigma                                     pair currents 1:1 at full current into two      stab_cm at every corner
+                                                            rectifying halves with matched 1/800 copies,
+                                                            so its offset is a few millivolts
 S-6    zout was measured at quiescence only;      serious   zout measures at quiescence and at both         zout at every corner, tests/test_zout.py with
        at the peaks it falls to 337 kohm at                 peaks (servo on) and prints the worst. A        a known driver and a driver without X current
        1 MHz and 37 kohm at 10 MHz (tt)                     state gives no figure unless out is within

@@ -80,27 +80,33 @@ power-up at the typical corner, printing the load current amplitude and writing
     make sine
     make check
 
-`make check` builds everything from source (schematics from their device lists, netlists from
-the schematics, the trim logic), runs the unit tests and then `signoff run` on every
-configuration in `signoff/`. The plot needs matplotlib (`pip install matplotlib`).
+`make check` builds everything from source (netlists from the schematics, the four drawn cells
+from their Magic scripts, the trim logic), runs the unit tests and then `signoff run` on every
+configuration in `signoff/`. `make crossings` runs each block's shortest bench at the crossings
+of the operating ranges outside CI and writes `doc/crossings.rst`. The plots need matplotlib
+(`pip install matplotlib`) and the layout pictures the klayout module (`$PYTHON_EXE
+tools/plot_layout.py build/layout/CELL.gds doc/img/CELL_layout.png`).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus bridge for d_cosim, xschem, Icarus
-Verilog, Python 3 with pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command that judges every figure against the locked limits (`signoff help`). Only a run that ends
-in SIGNOFF PASS is signed off. Rows and parts not met yet are listed in `signoff/pending`, which
-CI prints.
+The project needs ngspice 45 with XSPICE and the Icarus bridge for d_cosim, xschem, Magic,
+netgen and KLayout for the drawn cells, Icarus Verilog, Python 3 with pytest, the SKY130 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the
+locked limits and checks DRC, LVS and extraction of the drawn cells (`signoff help`). Only a run
+that ends in SIGNOFF PASS is signed off. Rows and parts not met yet are listed in
+`signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics, written from the device lists in `xschem/src/` by `tools/schematic.py` |
-| `spice/` | `kardix_core.spice`, the level above the leaves |
+| `xschem/` | leaf cells as hand-drawn xschem schematics with their symbols |
+| `spice/` | `kardix_core.spice`, the level above the leaves, with the estimated wire loads between blocks |
+| `layout/` | one Magic Tcl script per drawn cell (kx_mirror_p, kx_mirror_n, kx_boost, kx_cmota), run by `make layout` into `build/layout/` |
 | `rtl/` | `kardix_trim.sv`, the SAR trim controller |
-| `benches/` | ngspice decks, one per figure of the specification, and the SAR tester |
-| `tools/` | the project's own measurements (loop gain, trim code) and generators |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests; `tests/cases/` holds the known-answer decks |
-| `doc/` | design review, design notes, trim procedure |
+| `benches/` | ngspice decks, one per figure of the specification, the drawn cells' own benches and the SAR tester |
+| `tools/` | the project's own measurements (loop gain, trim code), the layout and sine plots and the crossings table |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, run by `make crossings` outside CI |
+| `tests/` | unit tests; `tests/cases/` holds the known-answer decks and `tests/faults/` the planted faults |
+| `doc/` | design review, design notes, trim procedure, crossings, layout pictures |
