@@ -3,7 +3,7 @@ Design review
 
 The plan of the driver was reviewed before design by reviewers who had no part in it, working
 concrete cases by hand. A second review of the plan found four more cases, and a review of the
-first whole circuit found six more (S-5 to S-11). The table keeps each
+first whole circuit found nine more (S-5 to S-13). The table keeps each
 finding, what was done about it and the run that covers it. The benches named are in
 ``benches/`` and run in ``signoff run signoff/kardix.toml``; results are on the schematic.
 
@@ -88,4 +88,13 @@ S-10   No schematic carried a wire load           serious   Estimated metal2 loa
                                                             from extraction
 S-11   The schematics were grids written by a     serious   Every leaf redrawn by hand with wires and its   netgen against the previous netlists, match
        program                                              own symbol; the writer is removed               for every leaf
+S-12   Smaller items: kx_mirror_n had an          minor     The vdd port and the ibp diode are removed.     bias_pins (project row), stab_main at codes
+       unused vdd port, kx_opamp an ibp diode               The mirror bias pins were measured at their     0, 32 and 63
+       that biased nothing, the mirror bias                 own levels (0.05 % from their twins). Each
+       pins sat outside the range kx_bias was               first-level switch is enabled by its group;
+       checked over, and at middle codes the                the pole is 116 to 125 MHz at middle codes,
+       sense pole was 78 to 114 MHz                         still below the budget and listed
+S-13   On the ideal die start-up took 11.6 to     serious   The start-up redesign of S-5                    make crossings (doc/crossings.rst)
+       12.0 ms at the hot crossings and at ff,
+       3.6 V, 0 C
 =====  =========================================  ========  =============================================  ===============================================
