@@ -69,13 +69,10 @@ proc claim {kind x y0 y1 net} {
     lappend ::$list [list $x $lo $hi $net]
 }
 
-# transistor with its first source/drain stripe at x and its diffusion bottom at y
-#   pads: side of the gate contacts (top or bottom)
-#   cross: terminal whose stripes pass the gate contacts to a bar beyond them (d or s)
-# returns the exit of each terminal as {x y direction}
+# kit transistor with its first source/drain stripe at x and its diffusion bottom at y,
+# gate contacts on the pads side (top or bottom); returns the height of the gate contacts
 
-proc mos {name kind w l nf x y pads cross} {
-    set wf [expr {double($w) / $nf}]
+proc gen {name kind wf l nf x y pads} {
     set p [sky130::sky130_fd_pr__${kind}fet_g5v0d10v5_defaults]
     set p [dict merge $p [dict create w $wf l $l nf $nf guard 0 viagate 0 \
         topc [expr {$pads eq "top"}] botc [expr {$pads eq "bottom"}]]]
@@ -86,27 +83,35 @@ proc mos {name kind w l nf x y pads cross} {
     if {$pads eq "top"} {
         set below [expr {0.13 + $well}]
         set ypad [expr {$y + $wf + $reach}]
-        set dir 1
     } else {
         set below [expr {$kind eq "p" ? 0.5 : 0.44}]
         set ypad [expr {$y - $reach}]
-        set dir -1
     }
     box [i [expr {$x - 0.145 - $well}]] [i [expr {$y - $below}]] [i [expr {$x - 0.145 - $well}]] [i [expr {$y - $below}]]
     magic::gencell sky130::sky130_fd_pr__${kind}fet_g5v0d10v5 $name {*}$p
 
-    set pitch [expr {$l + 0.29}]
-
     # The gate contacts are joined in local interconnect rather than metal1, so that the
     # stripes of one terminal can pass over them in metal1.
     set gx [expr {$x - 0.6}]
-    hwire li $ypad [expr {$gx - 0.145}] [expr {$x + $nf * $pitch - 0.145}] 0.17
+    hwire li $ypad [expr {$gx - 0.145}] [expr {$x + $nf * ($l + 0.29) - 0.145}] 0.17
     mcon $gx $ypad
+    return $ypad
+}
+
+# transistor whose stripes are joined by bars of metal1
+#   cross: terminal whose stripes pass the gate contacts to a bar beyond them (d or s)
+# returns the exit of each terminal as {x y direction}
+
+proc mos {name kind w l nf x y pads cross} {
+    set wf [expr {double($w) / $nf}]
+    set ypad [gen $name $kind $wf $l $nf $x $y $pads]
+    set dir [expr {$pads eq "top" ? 1 : -1}]
+    set pitch [expr {$l + 0.29}]
 
     # bars for drain and source
     set far [expr {$pads eq "top" ? $y : $y + $wf}]
     set near [expr {$pads eq "top" ? $y + $wf : $y}]
-    set exits [dict create g [list $gx $ypad $dir]]
+    set exits [dict create g [list [expr {$x - 0.6}] $ypad $dir]]
     foreach term {d s} first {0 1} {
         set used {}
         for {set k $first} {$k <= $nf} {incr k 2} { lappend used [expr {$x + $k * $pitch}] }
@@ -124,6 +129,52 @@ proc mos {name kind w l nf x y pads cross} {
         dict set exits $term [list [lindex $used 0] $bar $way]
     }
     return $exits
+}
+
+# Diode of 1 um fingers at L = 4 um in sub-rows of per fingers, with its series copy of copy
+# fingers in the sub-row next to the pads. The copy is one device whose inner stripes are
+# left open, so its fingers are in series. Gates and drains of the diode meet on a spine
+# left of the sub-rows, sources on a spine to the right.
+# returns the exits g (spine), copy (first stripe of the copy) and supply (right spine)
+
+set subrow 2.8
+
+proc bank {name kind x y rows per copy pads} {
+    set pitch 4.29
+    set dir [expr {$pads eq "top" ? 1 : -1}]
+    set gx [expr {$x - 0.6}]
+    set xr [expr {$x + $per * $pitch + 0.6}]
+    set pads_y {}
+    set sbars {}
+    for {set k 0} {$k <= $rows} {incr k} {
+        set yk [expr {$pads eq "top" ? $y + $k * $::subrow : $y + ($rows - $k) * $::subrow}]
+        set nf [expr {$k < $rows ? $per : $copy}]
+        set cell [expr {$k < $rows ? "${name}_$k" : "${name}O"}]
+        set ypad [gen $cell $kind 1 4 $nf $x $yk $pads]
+        lappend pads_y $ypad
+        set near [expr {$pads eq "top" ? $yk + 1 : $yk}]
+        set far [expr {$pads eq "top" ? $yk : $yk + 1}]
+        set sbar [expr {$far - $dir * 0.45}]
+        lappend sbars $sbar
+        if {$k < $rows} {
+            set dbar [expr {$ypad + $dir * 0.45}]
+            for {set s 0} {$s <= $nf} {incr s} {
+                set sx [expr {$x + $s * $pitch}]
+                if {$s % 2} { vwire m1 $sx $far $sbar } else { vwire m1 $sx $near $dbar }
+            }
+            hwire m1 $dbar [expr {$gx - 0.115}] [expr {$x + $nf * $pitch + 0.115}]
+            hwire m1 $sbar [expr {$x + $pitch - 0.115}] [expr {$xr + 0.115}]
+        } else {
+            set end [expr {$x + $nf * $pitch}]
+            vwire m1 $end $far $sbar
+            hwire m1 $sbar [expr {$end - 0.115}] [expr {$xr + 0.115}]
+            set copyexit [list $x $near $dir]
+        }
+    }
+    vwire m1 $gx [lindex $pads_y 0] [lindex $pads_y end]
+    vwire m1 $xr [lindex $sbars 0] [lindex $sbars end]
+    return [dict create g [list $gx [lindex $pads_y end] $dir] copy $copyexit \
+        supply [list $xr [lindex $sbars 0] [expr {-$dir}]] right [expr {$xr + 0.115}]]
 }
 
 # The kit's ring is drawn in local interconnect only, so metal1 exits may cross it. A rail
@@ -272,30 +323,37 @@ proc snake {name x y l fingers} {
     return [list [expr {$x + 0.175}] [expr {$last + 0.175}]]
 }
 
-# vertical plan, bottom to top: rows na and nb of n devices, pb and pa of p devices, the
-# channels C1 to C4 between them, then the filter string under the capacitors
+# vertical plan, bottom to top: rows na and nb of n devices, nc of the integrator's n devices,
+# pb and pa of p devices, the channels C1 to C5 between them, then the resistor strings under
+# the capacitors
 
-set c1 {ni net17 net12 nbs net3 net8 net7 net16 net13 net15 net22 vss fbg net19 net20 rs a}
-set c2 {ibn vcm vf net6 net5 net19 net20 vdd net4 a net1 net2 net12 nbs ni fbg net23 net18 gcl net21 ibp vss net17}
-set c3 {vdd ni net14 net11 net5 net6 ibp net18}
-set c4 {vss vf out}
+set c1 {ni kn nbs tp ta tb sl xt vss fbg rr rd rs a}
+set c2 {ibn vcm vf rr rd vdd pn a pp pm nbs ni fbg xd kd gcl cb out vst ta tb vss}
+set c3 {ip vcm im vf n1 ni m2 m1 nbs pn pp pm a fbg ibp gcl cb xd vss kn kd}
+set c4 {vdd ni ibp n1 ip im m1 m2 kd out xd}
+set c5 {vss vf out vcm vst}
 
 set y_na_ring 0
 set y_na_top 5.2
 set y_nb_ring [channel C1 $y_na_top $c1]
 set y_nb [expr {$y_nb_ring + 1.6}]
 set y_nb_top [expr {$y_nb + 20 + 1.6}]
-set y_pb_ring [channel C2 $y_nb_top $c2]
+set y_nc_ring [channel C2 $y_nb_top $c2]
+set y_nc [expr {$y_nc_ring + 1.6}]
+set y_nc_top [expr {$y_nc + 20 + 1.6}]
+set y_pb_ring [channel C3 $y_nc_top $c3]
 set y_pb [expr {$y_pb_ring + 1.4}]
 set y_pb_top [expr {$y_pb + 6 + 1.4}]
-set y_pa_ring [channel C3 $y_pb_top $c3]
+set y_pa_ring [channel C4 $y_pb_top $c4]
 set y_pa [expr {$y_pa_ring + 1.4}]
-set y_pa_top [expr {$y_pa + 26 + 1.4}]
-set y_rf_ring [channel C4 $y_pa_top $c4]
+set y_pa_top [expr {$y_pa + 16 + 1.4}]
+# the top lane of C5 takes a trunk, so the capacitors above keep 1.4 um from its via
+set y_rf_ring [expr {[channel C5 $y_pa_top $c5] + 0.8}]
 set y_rf [expr {$y_rf_ring + 1.2}]
 
 set rows(na) [list n $y_na_ring $y_na_top 1.6 top 0 1]
 set rows(nb) [list n $y_nb_ring $y_nb_top $y_nb top 0 0]
+set rows(nc) [list n $y_nc_ring $y_nc_top $y_nc top 0 0]
 set rows(pb) [list p $y_pb_ring $y_pb_top $y_pb bottom 0 0]
 set rows(pa) [list p $y_pa_ring $y_pa_top $y_pa bottom 1 0]
 
@@ -305,37 +363,27 @@ set x 3.0
 set left [expr {$x - 1.2}]
 set x [place na $x {
     {MB2 10 2 5 {d nbs g nbs s vss}}
-    {MPT 50 2 25 {d net3 g nbs s vss}}
+    {MPT 50 2 25 {d tp g nbs s vss}}
 }]
 enclose na $left [expr {$x + 1.2}]
 
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place na $x {
-    {MIT1 2 2 1 {d net8 g nbs s vss}}
-    {MIT2 2 2 1 {d net7 g nbs s vss}}
-    {MS2 4 2 2 {d net16 g nbs s vss}}
-    {MIN1 1 20 1 {d net13 g net12 s vss}}
-    {MIN2 1 20 1 {d net15 g net12 s vss}}
-}]
-enclose na $left [expr {$x + 1.2}]
-
-set x [expr {$x + 5.4}]
-set left [expr {$x - 1.2}]
-set x [place na $x {
-    {MKN 1 4 1 {d net17 g net17 s vss}}
-    {MKS 1 4 1 {d ni g net17 s vss}}
+    {MS2 4 2 2 {d sl g nbs s vss}}
+    {MKN 1 4 1 {d kn g kn s vss}}
+    {MKS 1 4 1 {d ni g kn s vss}}
 }]
 enclose na $left [expr {$x + 1.2}]
 
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set items {}
-foreach k {0 1 2 3 4} { lappend items [list MXT$k 2 2 1 {d net22 g nbs s vss}] }
+foreach k {0 1 2 3 4} { lappend items [list MXT$k 2 2 1 {d xt g nbs s vss}] }
 set x [place na $x $items]
 enclose na $left [expr {$x + 1.2}]
 
-foreach name {MB2 MPT MIT1 MIT2 MS2 MIN1 MIN2 MKN MKS MXT0 MXT1 MXT2 MXT3 MXT4} {
+foreach name {MB2 MPT MS2 MKN MKS MXT0 MXT1 MXT2 MXT3 MXT4} {
     wire $name C1 $y_na_ring
 }
 hwire m1 $y_na_ring [lindex $rings(na) 0 0] [lindex $rings(na) end 1] 0.29
@@ -346,30 +394,25 @@ set x 3.0
 set left [expr {$x - 1.2}]
 set x [place nb $x {
     {MB1 20 1 1 {d ibn g ibn s nbs}}
-    {MPN1 20 1 1 {d net4 g net4 s vss}}
-    {MPN2 20 1 1 {d a g net4 s vss}}
+    {MPN1 20 1 1 {d pn g pn s vss}}
+    {MPN2 20 1 1 {d a g pn s vss}}
 }]
 enclose nb $left [expr {$x + 1.2}]
 
-# input pairs in ABBA with end dummies: MP1 and MP2 as two pieces of W = 2.5 each,
-# MI1 and MI2 as two pieces of W = 2 each
-
-foreach pair {MP MI} w {2.5 2} a {{d net1 g vf s net3} {d net6 g vcm s net8}} \
-        b {{d net2 g vcm s net3} {d net5 g vf s net7}} {
-    set x [expr {$x + 5.4}]
-    set left [expr {$x - 1.2}]
-    set items {}
-    foreach role {dummy a b b a dummy} k {0 1 2 3 4 5} {
-        set nets [expr {$role eq "dummy" ? {} : [set $role]}]
-        lappend items [list ${pair}_$k $w 2 1 $nets]
-    }
-    set x [place nb $x $items 1.4]
-    enclose nb $left [expr {$x + 1.2}]
-    foreach k {1 2 3 4} { wire ${pair}_$k C2 C1 }
-    foreach k {0 5} { dummy ${pair}_$k $y_nb_top $y_nb_ring }
+# proportional input pair in ABBA with end dummies, MP1 and MP2 as two pieces of W = 2.5 each
+set x [expr {$x + 5.4}]
+set left [expr {$x - 1.2}]
+set items {}
+foreach role {dummy a b b a dummy} k {0 1 2 3 4 5} {
+    set nets [dict get {dummy {} a {d pp g vf s tp} b {d pm g vcm s tp}} $role]
+    lappend items [list MP_$k 2.5 2 1 $nets]
 }
+set x [place nb $x $items 1.4]
+enclose nb $left [expr {$x + 1.2}]
+foreach k {1 2 3 4} { wire MP_$k C2 C1 }
+foreach k {0 5} { dummy MP_$k $y_nb_top $y_nb_ring }
 
-# Degeneration RI2, RI1, RI0 from net7 to net8, each folded in six. The finger length
+# Degeneration RI2, RI1, RI0 from tb to ta, each folded in six. The finger length
 # of 18.75 um is what Magic extracts as 109 um through the five bends.
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
@@ -381,17 +424,17 @@ foreach name {RI2 RI1 RI0} {
 foreach {from to} [lrange $heads 1 end-1] {
     hwire li [expr {$y_nb + 1.08}] [expr {$from - 0.175}] [expr {$to + 0.175}] 0.6
 }
-foreach head [list [lindex $heads 0] [lindex $heads end]] net {net7 net8} {
+foreach head [list [lindex $heads 0] [lindex $heads end]] net {tb ta} {
     mcon $head [expr {$y_nb + 1.08}]
     land [list $head [expr {$y_nb + 1.08}]] C1 $net
 }
 
-# integrator copies and output stage
+# integrator tails and output stage
 set x [expr {$x - 0.5 + 2.2}]
 set x [place nb $x {
-    {MIN3 1 20 1 {d net12 g nbs s net13}}
-    {MIN4 1 20 1 {d ni g nbs s net15}}
-    {MS1 2 2 1 {d fbg g ni s net16}}
+    {MIT2 16 16 1 {d tb g nbs s vss}}
+    {MIT1 16 16 1 {d ta g nbs s vss}}
+    {MS1 2 2 1 {d fbg g ni s sl}}
 }]
 enclose nb $left [expr {$x + 1.2}]
 
@@ -399,8 +442,8 @@ enclose nb $left [expr {$x + 1.2}]
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place nb $x {
-    {MX1 4 1 1 {d vdd g vf s net22}}
-    {MX2 2 1 1 {d net23 g vcm s net22}}
+    {MX1 8 1 1 {d vdd g out s xt}}
+    {MX2 8 1 1 {d xd g vst s xt}}
 }]
 enclose nb $left [expr {$x + 1.2}]
 
@@ -408,11 +451,11 @@ enclose nb $left [expr {$x + 1.2}]
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place nb $x {
-    {MCL 10 4 1 {d net18 g gcl s fbg}}
-    {MRF 100 4 10 {d gcl g gcl s net19}}
-    {MRC 40 1 4 {d net19 g net21 s net20}}
-    {MRM 0.83 1 1 {d net20 g net19 s rs}}
-    {MCD 5 1 1 {d net21 g net21 s a}}
+    {MCL 10 4 1 {d kd g gcl s fbg}}
+    {MRF 100 4 10 {d gcl g gcl s rr}}
+    {MRC 40 1 4 {d rr g cb s rd}}
+    {MRM 0.83 1 1 {d rd g rr s rs}}
+    {MCD 5 1 1 {d cb g cb s a}}
 }]
 
 # RR from vss to rs, its squares joined alternately at top and bottom
@@ -429,32 +472,73 @@ land [list [expr {$x + 5 * 3.33 + 1.425}] [expr {$y_nb + 0.3}]] C1 rs
 set x [expr {$x + 5 * 3.33 + 2.85}]
 enclose nb $left [expr {$x + 1.2}]
 
-foreach name {MB1 MPN1 MPN2 MIN3 MIN4 MS1 MX1 MX2 MCL MRF MRC MRM MCD} {
+foreach name {MB1 MPN1 MPN2 MIT2 MIT1 MS1 MX1 MX2 MCL MRF MRC MRM MCD} {
     wire $name C2 C1
 }
 foreach r $rings(nb) {
     strap [expr {[lindex $r 0] + 0.6}] $y_nb_ring C1 vss
 }
 
-# third row: proportional loads, matched side by side
+# third row: the integrator pair in ABBA with end dummies, MI1 and MI2 as two pieces of
+# W = 16 each
+set x 3.0
+set left [expr {$x - 1.2}]
+set items {}
+foreach role {dummy a b b a dummy} k {0 1 2 3 4 5} {
+    set nets [dict get {dummy {} a {d ip g vcm s ta} b {d im g vf s tb}} $role]
+    lappend items [list MI_$k 16 8 1 $nets]
+}
+set x [place nc $x $items 1.4]
+enclose nc $left [expr {$x + 1.2}]
+foreach k {1 2 3 4} { wire MI_$k C3 C2 }
+foreach k {0 5} { dummy MI_$k $y_nc_top $y_nc_ring }
+
+# 1:1 copies of the vcm side into m1 and m2, and the standing current of m2
+set x [expr {$x + 5.4}]
+set left [expr {$x - 1.2}]
+set x [place nc $x {
+    {MN1A 20 20 1 {d m1 g n1 s vss}}
+    {MN1D 20 20 1 {d n1 g n1 s vss}}
+    {MN1B 20 20 1 {d m2 g n1 s vss}}
+    {MQB 2 20 1 {d m2 g nbs s vss}}
+}]
+enclose nc $left [expr {$x + 1.2}]
+
+foreach name {MN1A MN1D MN1B MQB} {
+    wire $name C3 C2
+}
+
+# MDB in five sub-rows of 16 fingers, its series copy MDBO above them
+set x [expr {$x + 5.4}]
+set left [expr {$x - 1.2}]
+set mdb [bank MDB n $x $y_nc 5 16 10 top]
+land [dict get $mdb g] C3 m1
+land [dict get $mdb copy] C3 ni
+tie [dict get $mdb supply] $y_nc_ring
+enclose nc $left [expr {[dict get $mdb right] + 1.1}]
+
+foreach r $rings(nc) {
+    strap [expr {[lindex $r 0] + 0.6}] $y_nc_ring C2 vss
+}
+
+# fourth row: proportional loads, matched side by side
 
 set x 34.5
 set left [expr {$x - 1.2}]
 set x [place pb $x {
-    {MPO1 24 2 8 {d net4 g net1 s vdd}}
-    {MPP 30 2 10 {d net1 g net1 s vdd}}
-    {MPM 30 2 10 {d net2 g net2 s vdd}}
-    {MPO2 24 2 8 {d a g net2 s vdd}}
+    {MPO1 24 2 8 {d pn g pp s vdd}}
+    {MPP 30 2 10 {d pp g pp s vdd}}
+    {MPM 30 2 10 {d pm g pm s vdd}}
+    {MPO2 24 2 8 {d a g pm s vdd}}
 }]
 enclose pb $left [expr {$x + 1.2}]
 
-# integrator cascodes and output source
+# output source and the standing current of m1
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place pb $x {
-    {MIC1 0.5 20 1 {d ni g ibp s net14}}
-    {MIC2 0.5 20 1 {d net12 g ibp s net11}}
     {MS3 2 2 1 {d fbg g ibp s vdd}}
+    {MQA 2 20 1 {d m1 g ibp s vdd}}
 }]
 enclose pb $left [expr {$x + 1.2}]
 
@@ -463,9 +547,9 @@ set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place pb $x {
     {MRS 6 2 1 {d gcl g ibp s vdd}}
-    {MCB 2 2 1 {d net21 g ibp s vdd}}
-    {MXD 4 2 1 {d net23 g net23 s vdd}}
-    {MXO 4 2 1 {d gcl g net23 s vdd}}
+    {MCB 2 2 1 {d cb g ibp s vdd}}
+    {MXD 4 2 1 {d xd g xd s vdd}}
+    {MXO 4 2 1 {d gcl g xd s vdd}}
 }]
 enclose pb $left [expr {$x + 1.2}]
 
@@ -474,45 +558,63 @@ set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place pb $x {
     {MCN 1 4 1 {d vss g nbs s ni}}
-    {MKO 1 1 1 {d net17 g net18 s vdd}}
+    {MKO 1 1 1 {d kn g kd s vdd}}
 }]
 enclose pb $left [expr {$x + 1.2}]
 
-foreach name {MPO1 MPP MPM MPO2 MIC1 MIC2 MS3 MRS MCB MXD MXO MCN MKO} {
-    wire $name C3 C2
+foreach name {MPO1 MPP MPM MPO2 MS3 MQA MRS MCB MXD MXO MCN MKO} {
+    wire $name C4 C3
 }
 foreach r $rings(pb) {
-    strap [expr {[lindex $r 0] + 0.6}] $y_pb_top C3 vdd
+    strap [expr {[lindex $r 0] + 0.6}] $y_pb_top C4 vdd
 }
 
-# top row, sources on the vdd rail: bias diode, integrator loads and their copies
+# top row, sources on the vdd rail: bias diode, integrator loads with their 1:1 copies,
+# clamp current diode, start current and the sourcing half
 
 set x 8.0
 set x [place pa $x {{MBP 10 2 1 {d ibp g ibp s vdd}}}]
 enclose pa 6.8 [expr {$x + 1.2}]
 
-set x 90.0
+set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place pa $x {
-    {MIO1 0.5 20 1 {d net14 g net6 s vdd}}
-    {MIP 52 1 2 {d net6 g net6 s vdd}}
-    {MIM 52 1 2 {d net5 g net5 s vdd}}
-    {MIO2 0.5 20 1 {d net11 g net5 s vdd}}
+    {MIPC 10 20 1 {d n1 g ip s vdd}}
+    {MIP 10 20 1 {d ip g ip s vdd}}
+    {MIOA 10 20 1 {d m1 g im s vdd}}
+    {MIM 10 20 1 {d im g im s vdd}}
+    {MIOB 10 20 1 {d m2 g im s vdd}}
 }]
 enclose pa $left [expr {$x + 1.2}]
 
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
-set x [place pa $x {{MKP 10 1 1 {d net18 g net18 s vdd}}}]
+set x [place pa $x {{MKP 10 1 1 {d kd g kd s vdd}}}]
 enclose pa $left [expr {$x + 1.2}]
 
-foreach name {MBP MIO1 MIP MIM MIO2 MKP} {
-    wire $name $y_pa_top C3
+set x [expr {$x + 5.4}]
+set left [expr {$x - 1.2}]
+set x [place pa $x {{MXS 16 2 1 {d out g xd s vdd}}}]
+enclose pa $left [expr {$x + 1.2}]
+
+foreach name {MBP MIPC MIP MIOA MIM MIOB MKP MXS} {
+    wire $name $y_pa_top C4
 }
+
+# MDA in five sub-rows of 16 fingers, its series copy MDAO below them
+set x [expr {$x + 5.4}]
+set left [expr {$x - 1.2}]
+set mda [bank MDA p $x $y_pa 5 16 10 bottom]
+land [dict get $mda g] C4 m2
+land [dict get $mda copy] C4 ni
+reach [dict get $mda supply] $y_pa_top vdd
+enclose pa $left [expr {[dict get $mda right] + 1.1}]
+
 hwire m1 $y_pa_top [lindex $rings(pa) 0 0] [lindex $rings(pa) end 1] 0.29
 
-# filter string RF under the capacitors: forty units of 436 um, each folded in four,
-# joined head to head in local interconnect from out to vf
+# Filter string RF under the capacitors: forty units of 436 um, each folded in four,
+# joined head to head in local interconnect from out to vf. The divider RS follows in
+# ten more units from vcm through vst to vss.
 
 set rf_left 4.0
 set heads {}
@@ -524,12 +626,26 @@ foreach {from to} [lrange $heads 1 end-1] {
 }
 foreach head [list [lindex $heads 0] [lindex $heads end]] net {out vf} {
     mcon $head [expr {$y_rf + 1.08}]
-    land [list $head [expr {$y_rf + 1.08}]] C4 $net
+    land [list $head [expr {$y_rf + 1.08}]] C5 $net
 }
-set rf_right [expr {$rf_left + 39 * 3.32 + 2.84}]
+
+set rs_left [expr {$rf_left + 40 * 3.32}]
+set heads {}
+for {set k 0} {$k < 10} {incr k} {
+    lappend heads {*}[snake RS$k [expr {$rs_left + $k * 3.32}] $y_rf 109.94 4]
+}
+foreach {from to} [lrange $heads 1 end-1] {
+    hwire li [expr {$y_rf + 1.08}] [expr {$from - 0.175}] [expr {$to + 0.175}] 0.6
+}
+foreach head [list [lindex $heads 0] [lindex $heads 1] [lindex $heads end]] net {vcm vst vss} {
+    mcon $head [expr {$y_rf + 1.08}]
+    land [list $head [expr {$y_rf + 1.08}]] C5 $net
+}
+
+set rs_right [expr {$rs_left + 9 * 3.32 + 2.84}]
 set rf_top [expr {$y_rf + 109.94 + 1.2}]
-ring n [expr {$rf_left - 1.2}] $y_rf_ring [expr {$rf_right + 1.2}] $rf_top
-strap [expr {$rf_left + 3.0}] $y_rf_ring C4 vss
+ring n [expr {$rf_left - 1.2}] $y_rf_ring [expr {$rs_right + 1.2}] $rf_top
+strap [expr {$rf_left + 3.0}] $y_rf_ring C5 vss
 
 # capacitors: every 50 x 50 um of the schematic as four 25 um squares, every 47 x 47 um
 # as four 23.5 um squares, on a 28.5 um grid of four rows and nine columns. Bottom
@@ -567,21 +683,34 @@ caps CI 4 8 23.5
 
 # trunks
 
-trunk vss 2.0 [list [list rail $y_na_ring] C1 C2 C4 [list plate [expr {$y_cap + 1.0}]]]
-trunk vf 20.0 [list C2 C4 [list bus $y_bus]]
-trunk fbg 150.0 [list C1 C2 [list bus $y_bus]]
-trunk ni 202.0 [list C1 C2 C3 [list plate [expr {$y_cap + 1.0}]]]
-trunk nbs 60.0 {C1 C2}
-trunk net12 64.0 {C1 C2}
-trunk net17 68.0 {C1 C2}
-trunk a 72.0 {C1 C2}
-trunk net19 206.0 {C1 C2}
-trunk net20 210.0 {C1 C2}
-trunk vdd 86.0 [list C2 C3 [list rail $y_pa_top]]
-trunk net5 120.0 {C2 C3}
-trunk net6 124.0 {C2 C3}
-trunk ibp 128.0 {C2 C3}
-trunk net18 220.0 {C2 C3}
+trunk vss 2.0 [list [list rail $y_na_ring] C1 C2 C3 C5 [list plate [expr {$y_cap + 1.0}]]]
+trunk out 4.0 {C2 C4 C5}
+trunk pn 6.0 {C2 C3}
+trunk ibp 9.5 {C3 C4}
+trunk ip 14.0 {C3 C4}
+trunk im 16.0 {C3 C4}
+trunk vcm 18.0 {C2 C3 C5}
+trunk vf 20.0 [list C2 C3 C5 [list bus $y_bus]]
+trunk pp 24.0 {C2 C3}
+trunk pm 28.0 {C2 C3}
+trunk n1 40.0 {C3 C4}
+trunk tb 44.0 {C1 C2}
+trunk ta 52.0 {C1 C2}
+trunk m1 64.0 {C3 C4}
+trunk nbs 72.0 {C1 C2 C3}
+trunk a 76.0 {C1 C2 C3}
+trunk kn 88.0 {C1 C3}
+trunk vdd 98.0 [list C2 C4 [list rail $y_pa_top]]
+trunk m2 106.0 {C3 C4}
+trunk gcl 118.0 {C2 C3}
+trunk rr 124.0 {C1 C2}
+trunk fbg 126.0 [list C1 C2 C3 [list bus $y_bus]]
+trunk kd 130.0 {C2 C3 C4}
+trunk xd 134.0 {C2 C3 C4}
+trunk vst 138.0 {C2 C5}
+trunk ni 146.0 [list C1 C2 C3 C4 [list plate [expr {$y_cap + 1.0}]]]
+trunk cb 160.0 {C2 C3}
+trunk rd 165.0 {C1 C2}
 
 tracks
 
@@ -593,7 +722,7 @@ proc pin {name layer x y} {
 }
 pin vdd m1 [expr {[lindex $rings(pa) 0 0] + 2.0}] $y_pa_top
 pin vss m1 [expr {[lindex $rings(na) 0 0] + 2.0}] $y_na_ring
-foreach {net channel} {out C4 vcm C2 fbg C2 a C2 ibn C2 ibp C2} {
+foreach {net channel} {out C5 vcm C2 fbg C2 a C2 ibn C2 ibp C4} {
     pin $net m2 [expr {[lindex $span($channel,$net) 0] + 0.3}] $lane($channel,$net)
 }
 
