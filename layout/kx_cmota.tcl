@@ -442,7 +442,7 @@ enclose nb $left [expr {$x + 1.2}]
 set x [expr {$x + 5.4}]
 set left [expr {$x - 1.2}]
 set x [place nb $x {
-    {MX1 8 1 1 {d vdd g out s xt}}
+    {MX1 8 1 1 {d vdd g vf s xt}}
     {MX2 8 1 1 {d xd g vst s xt}}
 }]
 enclose nb $left [expr {$x + 1.2}]

@@ -567,12 +567,12 @@ N 2400 1300 2400 1370 {lab=xd}
 N 2600 1170 2600 1240 {lab=gcl}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1980 1400 0 0 {name=MX1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {equal to MX2, the raise lets
-go as out passes vst} 1970 1445 0 1 0.2 0.2 {}
-C {devices/lab_pin.sym} 1960 1400 0 0 {name=l73 sig_type=std_logic lab=out}
+go as vf passes vst} 1970 1445 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} 1960 1400 0 0 {name=l73 sig_type=std_logic lab=vf}
 C {devices/lab_pin.sym} 2120 1400 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 1400 0 1 {name=MX2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {takes the tail while
-out is below vst} 2430 1445 0 0 0.2 0.2 {}
+vf is below vst} 2430 1445 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2440 1400 0 1 {name=l75 sig_type=std_logic lab=vst}
 C {devices/lab_pin.sym} 2280 1400 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 1600 0 0 {name=MXT[4:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -597,7 +597,7 @@ N 2900 1140 3020 1140 {lab=vdd}
 N 2900 1170 2900 1240 {lab=out}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2880 1140 0 0 {name=MXS L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {40 uA start current into
-out while out is below vst} 2930 1270 0 0 0.2 0.2 {}
+out while vf is below vst} 2930 1270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2860 1140 0 0 {name=l115 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 3020 1140 0 1 {name=l116 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2900 1240 0 1 {name=l117 sig_type=std_logic lab=out}
