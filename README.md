@@ -28,48 +28,69 @@ output at vcm through M_FB. A 6-bit successive-approximation controller sets R_X
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem with junction areas,
-no layout extracted yet), from the CI run of `make check` (`signoff run signoff/kardix.toml`)
-on 2026-12-23 on commit 51d3c88, which ended in SIGNOFF OPEN. The corners are tt (3.3 V, 27 C),
-slow (ss, 3.0 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 85 C, resistors and
-capacitors low). The worst value over the corners is given, with the corner where it falls.
+Every figure below comes from the CI run of `make check` on a fresh clone of commit 9c12c75
+(`signoff run signoff/kardix.toml`, 2026-12-23), which ended in SIGNOFF OPEN. The four drawn
+cells of the core (kx_mirror_p, kx_mirror_n, kx_boost, kx_cmota) are simulated from their
+extracted layouts (capacitance only), and the other leaves from their schematics with junction
+areas and estimated wire loads; the table marks this "extracted core". The corners are tt
+(3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 85 C,
+resistors and capacitors low). The worst value over the corners is given, with its corner.
 
 | row | limit | worst | corner | tt | slow | fast | source |
 |---|---|---|---|---|---|---|---|
-| trimmed amplitude error at 27 C, vdd 3.0 to 3.6 V (%) | +/-3 | -0.44 | tt, 3.0 V | -0.44 | +0.42 | -0.23 | schematic |
-| trimmed amplitude error at 0 C and 85 C (%) | +/-5 | -3.46 | tt, 85 C, 3.0 V | -3.46 | -2.65 | -3.20 | schematic |
-| THD at 1 MHz, 500 uA peak, 500 ohm (%) | at most 1 | 0.118 | slow | 0.087 | 0.118 | 0.083 | schematic |
-| output impedance at 1 MHz (kohm) | at least 50 | 395 | fast | 514 | 588 | 395 | schematic |
-| transconductance -3 dB bandwidth (MHz) | at least 5 | 25.7 | fast | 27.3 | 27.1 | 25.7 | schematic |
-| main loop phase margin, codes 0, 32, 63, both peaks (deg) | at least 55 | 62.0 | slow | 63.6 | 62.0 | 64.7 | schematic |
-| common-mode loop phase margin, 500 ohm and 1.2 kohm (deg) | at least 45 | 50.1 | slow | 56.2 | 50.1 | 64.6 | schematic |
-| PMOS booster loops, least phase margin (deg) | at least 45 | 58.0 | fast | 58.7 | 60.7 | 58.0 | schematic |
-| NMOS booster loops, least phase margin (deg) | at least 45 | 57.1 | fast | 58.5 | 60.5 | 57.1 | schematic |
-| compliance THD, 1.2 kohm, worst of 10 kHz, 100 kHz, 1 MHz (%) | at most 1 | 0.127 | slow | | 0.127 | | schematic |
-| supply current at full drive, 1 MHz (mA) | at most 4 | 1.67 | tt | 1.67 | | | schematic |
-| sine from power-up, code 32, 100 kHz (uA) | 485 to 515 at tt | 498.0 | tt | 498.0 | | | schematic |
-| the same at every corner (uA) | 375 to 625 | 565.0 | fast | 498.0 | 444.0 | 565.0 | schematic |
-| untrimmed spread, 30 mismatch samples, mean +/- 3 sigma (%) | +/-25 | -7.4 | tt | -7.4 to +6.2 | | | schematic |
-| start-up to within 30 mV of vcm (ms) | at most 10 | 7.22 | slow | 6.32 | 7.22 | 6.03 | schematic |
-| SAR code against the best of 64 (codes) | at most 1 | 1 | tt and fast, 27 C | 1 | 0 | 1 | schematic |
-| THD at 10 MHz, stretch (%) | at most 1 | 3.31 | tt | 3.31 | 3.22 | 2.60 | schematic, missed |
-| output impedance at 10 MHz, stretch (kohm) | at least 20 | 43.7 | fast | 59.3 | 70.1 | 43.7 | schematic |
+| trimmed amplitude error at 27 C, vdd 3.0 to 3.6 V (%) | +/-3 | +0.52 | fast, 3.6 V | +0.39 | +0.42 | +0.52 | extracted core |
+| trimmed amplitude error at 0 C and 85 C (%) | +/-5 | -2.70 | tt, 85 C, 3.0 V | -2.70 | -2.66 | -2.54 | extracted core |
+| THD at 1 MHz, 500 uA peak, 500 ohm (%) | at most 1 | 0.122 | fast | 0.092 | 0.119 | 0.122 | extracted core |
+| output impedance at 1 MHz, worst of quiescence and both peaks (kohm) | at least 50 | 142 | fast | 239 | 300 | 142 | extracted core |
+| transconductance -3 dB bandwidth, codes 0, 32, 63 (MHz) | at least 5 | 18.3 | fast | 19.2 | 18.8 | 18.3 | extracted core |
+| main loop phase margin, codes 0, 32, 63, both peaks (deg) | at least 55 | 63.4 | slow | 64.9 | 63.4 | 65.6 | extracted core |
+| common-mode loop phase margin, 500 ohm and 1.2 kohm (deg) | at least 45 | 51.0 | slow | 58.0 | 51.0 | 69.9 | extracted core |
+| PMOS booster loops, least phase margin (deg) | at least 45 | 61.4 | fast | 62.0 | 63.9 | 61.4 | extracted core |
+| NMOS booster loops, least phase margin (deg) | at least 45 | 63.3 | fast | 64.0 | 65.3 | 63.3 | extracted core |
+| compliance THD, 1.2 kohm, worst of 10 kHz, 100 kHz, 1 MHz (%) | at most 1 | 0.133 | slow | | 0.133 | | extracted core |
+| supply current at full drive, 1 MHz (mA) | at most 4 | 1.67 | tt | 1.67 | | | extracted core |
+| sine from power-up, code 32, 100 kHz (uA) | 485 to 515 at tt | 498.0 | tt | 498.0 | | | extracted core |
+| the same at every corner (uA) | 375 to 625 | 565.0 | fast | 498.0 | 444.0 | 565.0 | extracted core |
+| untrimmed spread, 30 mismatch dies, mean +/- 3 sigma (%) | +/-25 | -6.3 | tt | -6.3 to +6.0 | | | extracted core |
+| start-up to within 30 mV of vcm (ms) | at most 10 | 5.48 | fast | 3.82 | 5.01 | 5.48 | extracted core |
+| start-up over 30 mismatch dies at each corner, slowest die (ms) | at most 10 | 9.18 | fast | 6.88 | 6.78 | 9.18 | extracted core |
+| out against vcm at the operating point, 30 dies (mV) | +/-50 | +15.2 | tt | -9.7 to +15.2 | | | extracted core |
+| bias current at the mirror pins against its twin (%) | at most 1 | 0.052 | slow | 0.045 | 0.052 | 0.052 | schematic (kx_bias alone) |
+| SAR code against the best of 64 (codes) | at most 1 | 1 | tt and fast, 27 C | 1 | 0 | 1 | extracted core |
+| THD at 10 MHz, stretch (%) | at most 1 | 3.19 | tt | 3.19 | 3.06 | 2.52 | extracted core, missed |
+| output impedance at 10 MHz, stretch (kohm) | at least 20 | 15.2 | fast | 26.0 | 33.5 | 15.2 | extracted core, missed at fast |
 
-The trim bench takes the best of the 64-code sweep, while production trims with the SAR
-controller, which may land one code (0.79 %) away. With that code added the worst trimmed error
-is 1.2 % at 27 C and 4.3 % at 0 and 85 C. Start-up holds at the three corners but not under
-mismatch: in a 30-sample run at tt outside CI only 9 samples settled within 10 ms, which is on
-the pending list.
+The trim bench now trims as production does: it runs the controller's six steps in AC at 27 C
+and 3.3 V and then measures with that code at the row's supply and temperature. The output
+impedance is taken at quiescence and at both peaks of full drive with a DC servo holding out at
+vcm; the peaks are the worst case (142 kohm at fast, positive peak). The start-up over mismatch
+and the output offset are the project's own rows beside the locked ones. The drawn cells pass
+their own configurations (DRC clean, LVS matched, one row each):
+
+| cell | area (um2) | row | tt | slow | fast | limit |
+|---|---|---|---|---|---|---|
+| kx_mirror_p | 6233 | copy error at 650 uA (uA) | 0.36 | 0.05 | 1.30 | +/-6 |
+| kx_mirror_n | 5108 | copy error at 650 uA (uA) | -0.59 | -0.60 | -0.66 | +/-6 |
+| kx_boost | 5886 | DC gain into the cascode gate (dB) | 50.0 | 50.0 | 48.5 | at least 33 |
+| kx_cmota | 61974 | proportional transconductance at 100 Hz (uS) | 79.7 | 85.4 | 71.5 | 63 to 188 |
+
+The cell figures are from the same CI run (`signoff run signoff/CELL.toml`, extracted layouts,
+each ending in SIGNOFF PASS). Each block's shortest bench was also run at the crossings of the operating ranges
+outside CI (`make crossings`, doc/crossings.rst).
 
 ![load current at tt](doc/img/sine_tt.png)
 
 The plot is the load current of the sine bench at tt, 10 ms after the supplies ramp up, from the
 schematic. `make sine` writes it with `tools/plot_sine.py` (run on commit 51d3c88).
 
+Layouts of the drawn cells (`tools/plot_layout.py` from the GDS that `make layout` writes):
+
+![kx_mirror_p](doc/img/kx_mirror_p_layout.png) ![kx_mirror_n](doc/img/kx_mirror_n_layout.png)
+![kx_boost](doc/img/kx_boost_layout.png) ![kx_cmota](doc/img/kx_cmota_layout.png)
+
 The model row, the logic bench and the OpenROAD flow rows have no figure yet. They are listed
-with the layout, the planted faults and the other parts still to come in `signoff/pending`, so
-the run ends in SIGNOFF OPEN until they are built, and nothing in this table is
-signed off.
+with the planted faults still to come and the datasheet in `signoff/pending`, so the run ends in
+SIGNOFF OPEN until they are built, and nothing in this table is signed off.
 
 ## Use
 
