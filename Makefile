@@ -89,6 +89,8 @@ crossings: all
 	  ( for corner in $(CROSSINGS); do \
 	      signoff sim crossings/kardix_crossings.toml $$bench --corner $$corner \
 	        > build/crossings/$$bench.$$corner.log 2>&1; \
+	      cat build/signoff/kardix_crossings.sim.$$bench/spec/$$bench/$$corner/*.log \
+	        > build/crossings/$$bench.$$corner.run 2>/dev/null; \
 	    done ) & \
 	done; wait
 	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst

@@ -26,14 +26,25 @@ LIMITS = {
 
 
 def figures(path, bench, corner):
-    """The figures of the summary line 'BENCH CORNER: name=value, ...'; a missing log or line gives none."""
+    """The figures a run printed as 'name = value' (its deck and post logs, kept beside the
+    summary as BENCH.CORNER.run), else those of the summary line 'BENCH CORNER: name=value, ...';
+    a missing log or line gives none."""
+    found = {}
+    run = path[:-len(".log")] + ".run"
+    if os.path.isfile(run):
+        with open(run) as handle:
+            for line in handle:
+                match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
+                if match:
+                    found[match.group(1)] = match.group(2)
     if not os.path.isfile(path):
-        return {}
+        return found
     with open(path) as handle:
         for line in handle:
             if line.startswith(f"{bench} {corner}: "):
-                return dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?:\.\.[-+0-9.eE]+)?(?:,|$)", line.strip()))
-    return {}
+                summary = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?:\.\.[-+0-9.eE]+)?(?:,|$)", line.strip()))
+                return {**summary, **found}
+    return found
 
 
 def main(argv):
