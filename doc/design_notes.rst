@@ -159,13 +159,13 @@ Start-up under mismatch
    30 samples, with out at 0.72 to 1.81 V after 14 ms. The follower, degenerated pair and
    divide-by-59 copies that made vf turned 15 to 20 % copy mismatch into about 140 mV of out-to-vf
    offset. The filter is now a passive RC (16 megohm of res_high_po into 20 pF), which has no
-   offset, and 9 of 30 samples settle within 10 ms (out 1.10 to 1.75 V at 14 ms). This is still
-   open. In the samples that end low the start-up raise latches: it holds fbg at about 1.82 V
+   offset, and 9 of 30 samples settle within 10 ms (out 1.10 to 1.75 V at 14 ms). This was still
+   open after that round. In the samples that end low the start-up raise latches: it holds fbg at about 1.82 V
    while the part needs 1.75 V or less, and it stays on because vf stays below vcm. The rest of
    the spread is integrator offset from the divide-by-2080 copies at 1 nA (about 50 mV sigma).
    A hold-off that stops the raise while out is not rising cured the latch, and an integrator of
    large stacked devices cut the offset to about 20 mV, but each took the fast corner's start-up
-   to 12 to 14 ms. Combining the two with a raise level that tracks the corner is the next step.
+   to 12 to 14 ms. The second round below fixed both.
 
 Start-up under mismatch, second round
    Two causes kept most mismatch dies from settling. The clamp raise held fbg at a replica of
@@ -189,8 +189,8 @@ Start-up under mismatch, second round
    L = 4 um in both polarities, so the division (about 800) holds in weak inversion and both
    halves have the same gain. A first version with L = 1 um PMOS diodes and L = 20 um copies had
    a PMOS ratio of 98 against 1490 for the NMOS half, and the loop kept only 12.8 deg at slow. A
-   standing current of about 0.2 uA (MQA, MQB) keeps both halves on near balance, so the small
-   signal gain is defined there. The offset is now -5.7 to +9.9 mV over 30 dies at tt.
+   standing current (MQA and MQB, a fiftieth of the 10 uA bias by size) keeps both halves on near
+   balance, so the small-signal gain is defined there. The offset is now -5.7 to +9.9 mV over 30 dies at tt.
 
    The division sets the loop's zero. With diodes of 200, 130, 80 and 50 fingers the slow corner
    kept 56, 64, 51 and 37 deg and the worst of 30 dies at tt settled in 12.0 (200 fingers, 3
