@@ -11,13 +11,13 @@ and its log is in build/crossings.
 ====================  =========================================  ==========  ==========  ============  ===============  ================
 figure                limit                                      ss_hot_low  ff_hot_low  ff_cold_high  ss_passives_low  ff_passives_high
 ====================  =========================================  ==========  ==========  ============  ===============  ================
-stab_main.pm_deg      main at least 55, common-mode at least 45  65.788      65.781      64.766        60.287           68.852          
-stab_cm.pm_deg        main at least 55, common-mode at least 45  59.906      61.293      57.06         22.971           55.351          
-stab_boost.pm_p_deg   at least 45                                64.559      63.664      60.284        58.143           65.231          
-stab_boost.pm_n_deg   at least 45                                no figure   no figure   no figure     no figure        no figure       
-zout.zout_1mhz_kohm   at least 50                                203.91      214.58      297.04        173.37           301.31          
-zout.zout_10mhz_kohm  at least 20 (stretch)                      22.012      23.029      32.287        18.483           32.822          
-gmbw.f3db_mhz         at least 5                                 16.931      16.111      20.887        23.84            14.583          
-thd1m.thd_pct         at most 1                                  0.092675    0.061817    0.11717       0.14222          0.065892        
-startup.t_settle_ms   at most 10                                 11.094      11.417      13.565        7.3546           13.298          
+stab_main.pm_deg      main at least 55, common-mode at least 45  65.785      65.779      64.774        60.296           68.835          
+stab_cm.pm_deg        main at least 55, common-mode at least 45  70.803      68.667      51.284        56.017           64.61           
+stab_boost.pm_p_deg   at least 45                                64.585      63.688      60.322        58.152           65.237          
+stab_boost.pm_n_deg   at least 45                                65.108      64.080      63.202        63.077           64.773          
+zout.zout_1mhz_kohm   at least 50                                187.648     197.32      267.98        162.01           270.01          
+zout.zout_10mhz_kohm  at least 20 (stretch)                      20.3866     21.279      29.306        17.364           29.584          
+gmbw.f3db_mhz         at least 5                                 16.996      16.172      20.895        23.933           14.623          
+thd1m.thd_pct         at most 1                                  0.098613    0.064046    0.11526       0.14487          0.064819        
+startup.t_settle_ms   at most 10                                 7.299       6.451       5.6055        5.8717           6.2309          
 ====================  =========================================  ==========  ==========  ============  ===============  ================
