@@ -193,11 +193,13 @@ Start-up under mismatch, second round
    balance, so the small-signal gain is defined there. The offset is now -5.7 to +9.9 mV over 30 dies at tt.
 
    The division sets the loop's zero. With diodes of 200, 130, 80 and 50 fingers the slow corner
-   kept 56, 64, 51 and 37 deg and the worst of 30 dies at tt settled in 12.0 (200 fingers, 3
-   misses), 12.0 (130, 3 misses), 8.6 and 6.8 ms. The cell uses 80 fingers, and doubling and
-   then quadrupling the standing current took the worst fast die from 9.9 to 9.5 and 8.9 ms by
-   keeping both halves on over more of the recovery. Figures from ``signoff sim`` of the startup
-   and stab_cm benches with the mirrors and booster extracted and kx_cmota on its schematic.
+   kept 56, 64, 51 and 37 deg, and at tt 6, 3, 0 and 0 of 30 dies missed 10 ms (slowest settled
+   die 11.7, 12.0, 8.6 and 6.8 ms). The cell uses 80 fingers, and doubling and then quadrupling
+   the standing current took the worst fast die from 9.9 to 9.5 and 8.9 ms by keeping both halves
+   on over more of the recovery. These runs steered the raise from out; the move to vf came after
+   them and gave 6.8, 7.5 and 8.3 ms for the slowest die at tt, slow and fast. Figures from
+   ``signoff sim`` of the startup and stab_cm benches with the mirrors and booster extracted and
+   kx_cmota on its schematic; the CI figures with kx_cmota extracted are in the README.
 
    Attempts that were not kept are recorded here because they bound the design. Releasing the
    raise on out at 0.8 vcm with the old integrator removed the latch but left 15 of 30 dies
