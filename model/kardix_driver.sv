@@ -97,10 +97,12 @@ module kardix_driver (
     i_servo   = 0.0;
   endtask
 
-  // fixed step, backward Euler on the output node
+  // fixed step, backward Euler on the output node; the grid starts at load() so that a step_ns
+  // set by the testbench before load() holds from the first step
   always begin
+    wait (loaded);
     #(step_ns);
-    if (loaded) begin
+    begin
       real dt, wp, g_block, g_out, c_over_dt, cb_over_dt, det;
       dt = step_ns * 1e-9;
       wp = 2.0 * 3.14159265358979 * f_pole;
