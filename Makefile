@@ -94,3 +94,23 @@ crossings: all
 	    done ) & \
 	done; wait
 	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
+
+# model THD against frequency and amplitude at each corner, outside CI; each corner's parameter
+# file comes from the model bench, run one corner at a time since they share one sim folder
+MODEL_CORNERS := tt slow fast
+MODEL_SOURCES := tools/model_fit.py $(wildcard benches/model_*.sp) benches/thd.inc benches/thd1m.sp \
+  model/kardix_driver.sv model/kardix_driver_tb.sv spice/kardix_core.spice $(NETLISTS) $(LAYOUTS)
+
+.PHONY: model-thd
+model-thd: $(MODEL_CORNERS:%=build/model/%.params) tools/model_thd.py
+	@mkdir -p doc/img
+	$(PYTHON) tools/model_thd.py build/model doc/model_thd.rst doc/img/model_thd.png
+
+build/model/slow.params: | build/model/tt.params
+build/model/fast.params: | build/model/slow.params
+
+build/model/%.params: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	signoff sim signoff/kardix.toml model --corner $* > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+	cp build/signoff/kardix.sim.model/spec/model/$*/command.log build/model/$*.out
+	cp build/signoff/kardix.sim.model/spec/model/$*/kardix.params $@
