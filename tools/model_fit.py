@@ -261,7 +261,7 @@ def params_text(corner, temp_c, values, rtap):
 
 
 def compile_model(folder):
-    binary = os.path.join(folder, "kardix_driver_tb")
+    binary = os.path.abspath(os.path.join(folder, "kardix_driver_tb"))
     result = subprocess.run(
         ["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "model/kardix_driver.sv"),
          os.path.join(ROOT, "model/kardix_driver_tb.sv")], capture_output=True, text=True)
@@ -273,6 +273,7 @@ def compile_model(folder):
 def run_model(folder, params, freq=1e6, vpk=0.08, code=FIT_CODE, temp_c=27.0, binary=None,
               log="model.log"):
     binary = binary or compile_model(folder)
+    freq, vpk, temp_c = float(freq), float(vpk), float(temp_c)
     run = subprocess.run(
         ["vvp", "-n", binary, f"+params={params}", f"+freq={freq!r}", f"+vpk={vpk!r}",
          f"+code={code}", f"+temp={temp_c!r}"], capture_output=True, text=True, cwd=folder)

@@ -135,25 +135,33 @@ def write_page(path, results):
               "the same corner. At 10 MHz it is the thd10m bench of the last CI run with the",
               "core extracted, which gave 3.19 % at tt and 2.52 % to 3.19 % over the corners.", ""]
     rows = []
+    ratios_1m, ratios_10m = [], []
     for corner in CORNERS:
         result = results[corner]
         full = AMPLITUDES_UA.index(500)
         model_1m = interpolate(result["thd"][full], 1e6)
         model_10m = interpolate(result["thd"][full], 1e7)
         spice_1m = result["figures"]["spice_thd_pct"]
-        spice_10m = f"{TRANSISTOR_THD10M_TT_PCT:.2f}" if corner == "tt" else "2.52 to 3.19"
-        rows.append([corner, f"{model_1m:.3f}", f"{spice_1m:.3f}", f"{model_1m / spice_1m:.1f}",
-                     f"{model_10m:.2f}", spice_10m])
-    lines += table(["corner", "model 1 MHz", "transistors 1 MHz", "ratio",
-                    "model 10 MHz", "transistors 10 MHz"], rows)
+        ratios_1m.append(model_1m / spice_1m)
+        if corner == "tt":
+            ratios_10m.append(model_10m / TRANSISTOR_THD10M_TT_PCT)
+            spice_10m = f"{TRANSISTOR_THD10M_TT_PCT:.2f}"
+        else:
+            ratios_10m += [model_10m / 2.52, model_10m / 3.19]
+            spice_10m = "2.52 to 3.19"
+        rows.append([corner, f"{model_1m:.3f}", f"{spice_1m:.3f}", f"{model_10m:.2f}", spice_10m])
+    lines += table(["corner", "model 1 MHz", "transistors 1 MHz", "model 10 MHz",
+                    "transistors 10 MHz"], rows)
+    low = [100 * (1 - ratio) for ratio in ratios_10m]
     lines += [
-        "The model carries one second-harmonic term that grows in proportion to frequency,",
-        "while the transistors' second harmonic grows nearly with its square between 200 kHz",
-        "and 5 MHz. Fitted through those two frequencies, the model therefore reads high in",
-        "the middle of the band and low near 10 MHz. It also has no fourth or fifth harmonic,",
-        "which the transistors show at about half the level of the third. The model's THD",
-        "is an upper estimate up to 1 MHz and an estimate within about 25 % at 10 MHz, and it",
-        "is not a substitute for the thd1m and thd10m rows.", "",
+        f"The model reads {min(ratios_1m):.1f} to {max(ratios_1m):.1f} times the transistors' THD at",
+        f"1 MHz and {min(low):.0f} % to {max(low):.0f} % below it at 10 MHz. Its second harmonic has",
+        "one term that grows in proportion to frequency, and fitted through 200 kHz and 5 MHz it",
+        "cannot follow the transistors, whose second harmonic rises faster than in proportion",
+        "over that span at tt and slow. The model also has no fourth or fifth harmonic, which",
+        "the transistors show at tt at 40 % to 90 % of the third at 1 MHz and 5 MHz. The",
+        "model's THD is therefore a pessimistic figure up to 1 MHz and an optimistic one near",
+        "10 MHz, and the thd1m and thd10m rows remain the transistor figures.", "",
         ".. image:: img/model_thd.png", "   :alt: model THD against frequency at three amplitudes, per corner", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
