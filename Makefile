@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl test signoff sine check clean crossings
+.PHONY: all netlists layout rtl test signoff sine check clean crossings flow
 
 all: netlists rtl
 
@@ -94,3 +94,7 @@ crossings: all
 	    done ) & \
 	done; wait
 	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
+
+# kardix_trim through the OpenROAD flow, outside CI; results under build/flow
+flow:
+	$(PYTHON) tools/flow.py
