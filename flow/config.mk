@@ -16,9 +16,7 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.5
-
-export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+# hold is repaired with 100 ps to spare at the fast corner
+export HOLD_SLACK_MARGIN = 0.1
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
