@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl test signoff sine check clean crossings flow
+.PHONY: all netlists layout rtl test signoff sine check clean crossings flow datasheet
 
 all: netlists rtl
 
@@ -98,3 +98,22 @@ crossings: all
 # kardix_trim through the OpenROAD flow, outside CI; results under build/flow
 flow:
 	$(PYTHON) tools/flow.py
+
+# the datasheet's own characterisation and curves, outside CI: figures at the three corners,
+# curves at tt, each run's printed figures kept in build/datasheet
+DATASHEET_CORNERS := tt slow fast
+DATASHEET_FIGURES := noise psrr idle
+DATASHEET_CURVES := gmbw zout startup codes sine
+
+datasheet: all
+	@mkdir -p build/datasheet
+	@for bench in $(DATASHEET_FIGURES); do \
+	  ( for corner in $(DATASHEET_CORNERS); do \
+	      signoff sim signoff/kardix.toml $$bench --corner $$corner > build/datasheet/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; \
+	for bench in $(DATASHEET_CURVES); do \
+	  signoff sim signoff/kardix.toml $$bench --corner tt --samples 0 > build/datasheet/$$bench.tt.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/plot_datasheet.py build/signoff doc/img
+	$(PYTHON) tools/plot_sine.py build/signoff/kardix.sim.sine/spec/sine/tt doc/img/sine_tt.png

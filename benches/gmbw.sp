@@ -36,6 +36,8 @@ foreach code 0 32 63
   else
     ac dec 40 10k 500meg
     let gm_rel = mag(v(load)/v(inp))/rload*1e3/$gm_ref
+    let gm_curve_ms = mag(v(load)/v(inp))/rload*1e3
+    wrdata gmbw_c{$code}.dat gm_curve_ms
     meas ac f3db when gm_rel=0.70710678 fall=1
     let f_mhz = f3db/1meg
     echo "gmbw_c{$code}_f3db_mhz = $&f_mhz"

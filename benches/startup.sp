@@ -14,6 +14,7 @@ set num_threads=1
 save v(out) v(vcm)
 tran 1u 14m 0 20u
 let error = abs(v(out) - v(vcm))
+wrdata startup_out.dat v(out)
 meas tran error_end find error at=14m
 meas tran out_end_v find v(out) at=14m
 

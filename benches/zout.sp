@@ -60,6 +60,7 @@ foreach state quiet pos neg
     alter vtest acmag = 1
     ac dec 20 100k 20meg
     let zmag = mag(v(outx)/i(vpin))
+    wrdata zout_{$state}.dat zmag
     meas ac z1 find zmag at=1meg
     meas ac z10 find zmag at=10meg
     let z1_kohm = z1/1k
