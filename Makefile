@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl test signoff sine check clean crossings
+.PHONY: all netlists layout rtl test signoff sine check clean crossings sar-tb trim-yield
 
 all: netlists rtl
 
@@ -33,11 +33,21 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
 
-rtl: build/rtl/sar_trim_tb
+rtl: build/rtl/sar_trim_tb build/rtl/sar_tb
 
 build/rtl/sar_trim_tb: rtl/kardix_trim.sv benches/sar_trim_tester.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s sar_trim_tester rtl/kardix_trim.sv benches/sar_trim_tester.sv
+
+# trim logic around the real-number model; PARAMS holds the model's corner parameters
+PARAMS ?= tests/cases/kardix_tt.params
+
+build/rtl/sar_tb: rtl/kardix_trim.sv model/kardix_driver.sv benches/kardix_tester.sv benches/sar_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s sar_tb $^
+
+sar-tb: build/rtl/sar_tb
+	vvp -n build/rtl/sar_tb +params=$(PARAMS)
 
 test: all
 	$(PYTHON) -m pytest -q tests
