@@ -42,12 +42,32 @@ build/rtl/sar_trim_tb: rtl/kardix_trim.sv benches/sar_trim_tester.sv
 # trim logic around the real-number model; PARAMS holds the model's corner parameters
 PARAMS ?= tests/cases/kardix_tt.params
 
-build/rtl/sar_tb: rtl/kardix_trim.sv model/kardix_driver.sv benches/kardix_tester.sv benches/sar_tb.sv
+build/rtl/sar_tb: benches/kardix_spread.sv rtl/kardix_trim.sv model/kardix_driver.sv benches/kardix_tester.sv benches/sar_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s sar_tb $^
 
 sar-tb: build/rtl/sar_tb
 	vvp -n build/rtl/sar_tb +params=$(PARAMS)
+
+# trim yield over model dies, outside CI; the first dies are run again at a fine step to check
+# the run's step
+DIES ?= 1000
+SEED ?= 1
+YIELD_STEP_NS ?= 50
+FINE_DIES ?= 10
+
+build/rtl/trim_yield_tb: benches/kardix_spread.sv rtl/kardix_trim.sv model/kardix_driver.sv benches/kardix_tester.sv benches/trim_yield_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s trim_yield_tb $^
+
+trim-yield: build/rtl/trim_yield_tb
+	@mkdir -p build/trim_yield
+	vvp -n build/rtl/trim_yield_tb +params=$(PARAMS) +dies=$(DIES) +seed=$(SEED) \
+	  +step_ns=$(YIELD_STEP_NS) +out=build/trim_yield/dies.txt
+	vvp -n build/rtl/trim_yield_tb +params=$(PARAMS) +dies=$(FINE_DIES) +seed=$(SEED) \
+	  +step_ns=1 +out=build/trim_yield/fine.txt
+	$(PYTHON) tools/trim_yield.py build/trim_yield/dies.txt --fine build/trim_yield/fine.txt \
+	  --command "make trim-yield PARAMS=$(PARAMS) DIES=$(DIES) SEED=$(SEED)" --output doc/trim_yield.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -2,12 +2,9 @@
 
 module sar_tb;
 
+  import kardix_spread::*;
+
   localparam real Target = 500e-6;
-  // gmbw tap resistance at code 32 (ohm): tt at 27 C, ff with res low at 85 C, ss with res
-  // high at 0 C
-  localparam real TapTypical = 160.6;
-  localparam real TapFast = 141.7;
-  localparam real TapSlow = 180.2;
   localparam int Dies = 11;
   localparam int DieChecks = 8;
   localparam int ResetPoints = 24;
@@ -119,8 +116,8 @@ module sar_tb;
 
   task automatic build_dies();
     real low, high;
-    low  = TapFast / (1.0 + dut.tc1 * (85.0 - dut.temp_fit)) / TapTypical;
-    high = TapSlow / (1.0 + dut.tc1 * (0.0 - dut.temp_fit)) / TapTypical;
+    low  = rtap_low(dut.tc1, dut.temp_fit);
+    high = rtap_high(dut.tc1, dut.temp_fit);
     set_die(0, "typical", 1.0, 1.0, 27.0, -1);
     set_die(1, "res_low_cold", low, 1.0, 0.0, -1);
     set_die(2, "res_low", low, 1.0, 27.0, -1);
@@ -128,9 +125,9 @@ module sar_tb;
     set_die(4, "res_high_cold", high, 1.0, 0.0, -1);
     set_die(5, "res_high", high, 1.0, 27.0, -1);
     set_die(6, "res_high_hot", high, 1.0, 85.0, -1);
-    // ends of the untrimmed mismatch spread on top of the resistor corners
-    set_die(7, "res_low_cold_gain_high", low, 1.06, 0.0, -1);
-    set_die(8, "res_high_hot_gain_low", high, 0.94, 85.0, -1);
+    // three sigma of the untrimmed mismatch spread on top of the resistor corners
+    set_die(7, "res_low_cold_gain_high", low, 1.0 + 3.0 * GainSigma, 0.0, -1);
+    set_die(8, "res_high_hot_gain_low", high, 1.0 - 3.0 * GainSigma, 85.0, -1);
     // beyond the trim range: the code must stop at its end without wrapping
     set_die(9, "beyond_short", 0.65, 1.0, 27.0, 63);
     set_die(10, "beyond_long", 1.45, 1.0, 27.0, 0);
@@ -260,7 +257,7 @@ module sar_tb;
     logic [5:0] typical_code;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "sar_tb: no +params=FILE given");
-    seed = 20240611;
+    seed = 5;
     dut.step_ns = Step;
     tester.begin_stimulus(Step);
     dut.load(path);
