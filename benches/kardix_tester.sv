@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// production tester around the real-number model: 10 MHz clock with rising edges on the
-// stimulus peaks, 100 kHz stimulus, peak of the load current against 500 uA
 module kardix_tester (
     input  real  i_load,
     output logic clk,
@@ -18,6 +16,7 @@ module kardix_tester (
   localparam real Frequency = 100e3;
   localparam real Target = 500e-6;
   localparam real HalfClock = 50.0;
+  // clock cycles in one stimulus period
   localparam int Period = 100;
   localparam int Bits = 6;
   // the controller applies a decision three edges after the strobe edge, so strobing that
