@@ -102,7 +102,9 @@ module kardix_driver (
   always begin
     wait (loaded);
     #(step_ns);
-    begin
+
+    // an unknown code selects no tap, so the state holds rather than turning to NaN for good
+    if (!$isunknown(trim)) begin
       real dt, wp, g_block, g_out, c_over_dt, cb_over_dt, det;
       dt = step_ns * 1e-9;
       wp = 2.0 * 3.14159265358979 * f_pole;
