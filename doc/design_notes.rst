@@ -231,3 +231,34 @@ Sense path pole at the middle codes
    ss, 0 C, 3.0 V the pole is 116 to 125 MHz at codes 8 to 44 (97 to 105 MHz before), and the
    main loop keeps 63.6 deg at slow (61.1 deg before, worst at code 32 and the positive peak).
    The pole is still below the 150 MHz budget at the middle codes.
+
+Model, trim logic and planted faults
+------------------------------------
+
+Swapped booster caught by zout
+   The planted fault that swaps the inputs of the NMOS output cascode booster was first aimed at
+   stab_boost. The bench found the booster railed in every state and wrote no probe files, so
+   ``tools/loopgain.py`` stopped on a missing file and both booster rows were not measured. That
+   fails CI but is not a catch, so the fault is aimed at zout_1mhz, whose own checks find out
+   1.70 V from vcm at quiescence and print 0 kohm (``signoff sim signoff/kardix.toml zout
+   --corner tt`` on a patched copy). A lower block of R_X at 17.665 um gives 457.6 uA in
+   sine_typical at tt (498.0 uA without it).
+
+Model fit
+   An AC reading of R_tap with the open-loop op-amp on the sense node read 0.02 % low, because
+   the op-amp's gate capacitance draws current from the taps while its output swings. The model
+   bench reads R_tap at DC, where it matches gmbw. A reset in ngspice drops an ``option temp``,
+   so the second temperature for tc1 is set without one and the codes are stepped through the
+   trim sources. The fitted zero lies in the right half-plane at every corner, because one pole
+   and one zero cannot follow the 6 % peaking near 10 MHz. The model meets the row within 0.31 %
+   at 1 MHz, but its THD there is 1.9 to 2.6 times the transistors' (doc/model_thd.rst).
+
+Model under an unknown code
+   An unknown trim code made R_tap NaN, and the pole state then stayed NaN after the code became
+   known. The model now holds its state while the code is unknown. Its step grid also began before
+   a testbench could set step_ns, so it now starts at load().
+
+Noise bench
+   ngspice's meas does not run on noise plots, so the noise bench reads the spectrum at sweep
+   points 20, 40 and 60 (10 kHz, 100 kHz and 1 MHz at 20 points a decade) and checks their
+   frequencies.

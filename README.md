@@ -88,9 +88,24 @@ Layouts of the drawn cells (`tools/plot_layout.py` from the GDS that `make layou
 ![kx_mirror_p](doc/img/kx_mirror_p_layout.png) ![kx_mirror_n](doc/img/kx_mirror_n_layout.png)
 ![kx_boost](doc/img/kx_boost_layout.png) ![kx_cmota](doc/img/kx_cmota_layout.png)
 
-The model row, the logic bench and the OpenROAD flow rows have no figure yet. They are listed
-with the planted faults still to come and the datasheet in `signoff/pending`, so the run ends in
-SIGNOFF OPEN until they are built, and nothing in this table is signed off.
+The rows added since that run have these figures, from their own runs on the same circuits
+(the CI run of the final commit repeats them):
+
+| row | limit | tt | slow | fast | source and run |
+|---|---|---|---|---|---|
+| model against transistors, amplitude at 1 MHz (%) | +/-2 | -0.15 | -0.13 | -0.31 | model against extracted core, `make model-thd` |
+| sar_tb failures (count) | 0 | 0 | | | model and RTL in Icarus, `make sar-tb` |
+| sar_tb reset unknowns (count) | 0 | 0 | | | model and RTL in Icarus, `make sar-tb` |
+| flow violations (count) | 0 | 0 | | | OpenROAD flow, `make flow` |
+| flow setup slack, worst of slow and fast (ns) | at least 0 | 77.2 | | | OpenROAD flow, `make flow` |
+| flow hold slack, worst of slow and fast (ns) | at least 0 | 0.119 | | | OpenROAD flow, `make flow` |
+
+Three planted faults are caught in the same configuration: a lower block of R_X drawn too long
+(sine_typical, 457.6 uA at tt), the output cascode booster of the NMOS mirror with its inputs
+swapped (zout_1mhz, 0 kohm) and the controller keeping a bit on the inverted sense of above
+(sar_bench_failures, 11). The layout fault of kx_boost is caught by LVS in its own configuration.
+The datasheet (`doc/datasheet.rst`) gives the same figures with the characterisation of noise,
+supply rejection and supply current, and the main curves.
 
 ## Use
 
@@ -100,6 +115,11 @@ power-up at the typical corner, printing the load current amplitude and writing
 
     make sine
     make check
+
+`make datasheet` runs the datasheet's own benches and draws its curves, `make model-thd` runs the
+model bench at the three corners and the model's THD sweep (`doc/model_thd.rst`), `make
+trim-yield` trims 1000 model dies (`doc/trim_yield.rst`), `make sar-tb` runs the trim logic's
+testbench and `make flow` takes kardix_trim through the OpenROAD flow.
 
 `make check` builds everything from source (netlists from the schematics, the four drawn cells
 from their Magic scripts, the trim logic), runs the unit tests and then `signoff run` on every
@@ -111,7 +131,8 @@ tools/plot_layout.py build/layout/CELL.gds doc/img/CELL_layout.png`).
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus bridge for d_cosim, xschem, Magic,
-netgen and KLayout for the drawn cells, Icarus Verilog, Python 3 with pytest, the SKY130 kit
+netgen and KLayout for the drawn cells, Icarus Verilog, Yosys with read_slang and the
+OpenROAD flow scripts under `$FLOW_HOME` (sky130hd) for kardix_trim, Python 3 with pytest, the SKY130 kit
 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the
 locked limits and checks DRC, LVS and extraction of the drawn cells (`signoff help`). Only a run
 that ends in SIGNOFF PASS is signed off. Rows and parts not met yet are listed in
@@ -125,9 +146,11 @@ that ends in SIGNOFF PASS is signed off. Rows and parts not met yet are listed i
 | `spice/` | `kardix_core.spice`, the level above the leaves, with the estimated wire loads between blocks |
 | `layout/` | one Magic Tcl script per drawn cell (kx_mirror_p, kx_mirror_n, kx_boost, kx_cmota), run by `make layout` into `build/layout/` |
 | `rtl/` | `kardix_trim.sv`, the SAR trim controller |
-| `benches/` | ngspice decks, one per figure of the specification, the drawn cells' own benches and the SAR tester |
-| `tools/` | the project's own measurements (loop gain, trim code), the layout and sine plots and the crossings table |
+| `model/` | `kardix_driver.sv`, the real-number model, and its testbench for the model bench |
+| `flow/` | the OpenROAD flow configuration, constraints and per-corner report of kardix_trim |
+| `benches/` | ngspice decks, one per figure of the specification, the model's block benches, the datasheet benches, the drawn cells' own benches, and the SAR tester and testbenches in SystemVerilog |
+| `tools/` | the project's own measurements (loop gain, trim code, model fit, flow reports, trim yield), the plots and the crossings table |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` outside CI |
 | `tests/` | unit tests; `tests/cases/` holds the known-answer decks and `tests/faults/` the planted faults |
-| `doc/` | design review, design notes, trim procedure, crossings, layout pictures |
+| `doc/` | datasheet, design review, design notes, trim procedure, model THD sweep, trim yield, crossings, plots |
