@@ -7,11 +7,19 @@ PYTHON ?= python3
 LEAVES := kx_bias kx_opamp kx_abbuf kx_rx kx_lshift kx_dec3 kx_mirror_p kx_mirror_n kx_boost kx_cmota
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl test signoff sine check clean crossings flow datasheet sar-tb trim-yield
+.PHONY: all python netlists layout rtl test signoff sine check clean crossings flow datasheet sar-tb trim-yield
 
-all: netlists rtl
+all: python netlists rtl
 
 netlists: $(NETLISTS)
+
+# python modules that the tools and tests import, installed into the interpreter that runs them
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+	@touch $@
 
 # each run gets its own undo store, since parallel xschem runs can cut a netlist short
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
@@ -60,7 +68,7 @@ build/rtl/trim_yield_tb: benches/kardix_spread.sv rtl/kardix_trim.sv model/kardi
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s trim_yield_tb $^
 
-trim-yield: build/rtl/trim_yield_tb
+trim-yield: python build/rtl/trim_yield_tb
 	@mkdir -p build/trim_yield
 	vvp -n build/rtl/trim_yield_tb +params=$(PARAMS) +dies=$(DIES) +seed=$(SEED) \
 	  +step_ns=$(YIELD_STEP_NS) +out=build/trim_yield/dies.txt
@@ -126,7 +134,7 @@ crossings: all
 	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
 
 # kardix_trim through the OpenROAD flow, outside CI; results under build/flow
-flow:
+flow: python
 	$(PYTHON) tools/flow.py
 
 # the datasheet's own characterisation and curves, outside CI: figures at the three corners,
@@ -155,7 +163,7 @@ MODEL_SOURCES := tools/model_fit.py $(wildcard benches/model_*.sp) benches/thd.i
   model/kardix_driver.sv model/kardix_driver_tb.sv spice/kardix_core.spice $(NETLISTS) $(LAYOUTS)
 
 .PHONY: model-thd
-model-thd: $(MODEL_CORNERS:%=build/model/%.params) tools/model_thd.py
+model-thd: python $(MODEL_CORNERS:%=build/model/%.params) tools/model_thd.py
 	@mkdir -p doc/img
 	$(PYTHON) tools/model_thd.py build/model doc/model_thd.rst doc/img/model_thd.png
 

@@ -40,17 +40,27 @@ xcasr gcas gcas acas 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=40 nf=4
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 vacas acas 0 dc 0.3
 
-* bias currents from kx_bias, 10 uA with 10 Mohm beside each
-ibn vdd ibn dc 10u
-rbn vdd ibn 10meg
-ibp ibp 0 dc 10u
-rbp ibp 0 10meg
+* bias currents from kx_bias, 10 uA with 10 Mohm beside each, read at the pins
+ibn vdd ibns dc 10u
+rbn vdd ibns 10meg
+vibn ibns ibn dc 0
+ibp ibps 0 dc 10u
+rbp ibps 0 10meg
+vibp ibp ibps dc 0
 
 .control
 set num_threads=1
-save v(out) v(vcm) v(fbg) v(a) v(afb) v(vdd) i(va)
+save v(out) v(vcm) v(fbg) v(a) v(afb) v(vdd) v(ibn) v(ibp) i(va) i(vibn) i(vibp)
 op
 let supply = v(vdd)
+let ibn_ua = i(vibn) * 1e6
+let ibp_ua = i(vibp) * 1e6
+let ibn_v = v(ibn)
+let ibp_drop_v = v(vdd) - v(ibp)
+echo "ibn_ua = $&ibn_ua"
+echo "ibp_ua = $&ibp_ua"
+echo "ibn_v = $&ibn_v"
+echo "ibp_drop_v = $&ibp_drop_v"
 let fbg_v = v(fbg)
 let out_err_mv = (v(out) - v(vcm)) * 1e3
 let a_ua = i(va) * 1e6
@@ -60,6 +70,11 @@ echo "a_ua = $&a_ua"
 
 * an integrator that has not settled out at vcm, or an fbg near a rail, means a dead OTA
 let works = (fbg_v gt 0.2) & (fbg_v lt supply - 0.2) & (abs(out_err_mv) lt 50)
+
+* each bias pin must take its 10 uA at a diode's level, or part of the OTA runs unbiased
+let biased = (ibn_ua gt 9.5) & (ibn_ua lt 10.5) & (ibp_ua gt 9.5) & (ibp_ua lt 10.5)
+let levels = (ibn_v gt 0.5) & (ibn_v lt supply - 0.3) & (ibp_drop_v gt 0.5) & (ibp_drop_v lt supply - 0.3)
+let works = works & biased & levels
 
 ac dec 10 10 1k
 let gm = mag(i(va)) / mag(v(out))

@@ -304,7 +304,9 @@ module sar_tb;
     #(Limit);
     $display("FAIL simulated time reached %.0f ns before the bench ended", Limit);
     $display("failures = %0d", failures + 1);
-    $display("reset_unknowns = %0d", reset_unknowns);
+
+    // the reset test may not have run to its end, so its count cannot pass
+    $display("reset_unknowns = %0d", reset_unknowns + 1);
     $finish;
   end
 

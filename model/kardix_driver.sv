@@ -109,8 +109,9 @@ module kardix_driver (
       dt = step_ns * 1e-9;
       wp = 2.0 * 3.14159265358979 * f_pole;
 
-      // X current through the tap, copied with one zero and one pole
-      i_x = (inp - vrx) / r_tap(trim);
+      // X current through the tap, copied with one zero and one pole; the op-amp forces inp - vcm
+      // across the tap, and vrx carries only the return current
+      i_x = (inp - vcm) / r_tap(trim);
       pole_part += (1.0 - $exp(-wp * dt)) * ((1.0 - f_pole / f_zero) * i_x - pole_part);
       i_lin = die_gain * copy_gain * (f_pole / f_zero * i_x + pole_part);
 

@@ -24,13 +24,14 @@ module kardix_driver_tb;
   string  params;
   real    freq = 1e6;
   real    vpk = 0.08;
+  real    vrx_mv = 0.0;
   real    temp_c = 27.0;
   int     code = 32;
   int     periods = 12;
   int     points = 1000;
   int     window = 2;
   longint step_ps;
-  real    step_s, w, t, level, fundamental, harmonics, hd[1:Harmonics];
+  real    step_s, w, t, level, fundamental, harmonics, mean, hd[1:Harmonics];
   real    re[1:Harmonics];
   real    im[1:Harmonics];
 
@@ -41,6 +42,8 @@ module kardix_driver_tb;
     void'($value$plusargs("temp=%f", temp_c));
     void'($value$plusargs("code=%d", code));
     void'($value$plusargs("periods=%d", periods));
+    void'($value$plusargs("vrx_mv=%f", vrx_mv));
+    vrx = vcm + vrx_mv * 1e-3;
     if (freq <= 0.0 || code < 0 || code > 63 || periods <= window)
       $fatal(1, "kardix_driver_tb: bad settings");
 
@@ -55,6 +58,7 @@ module kardix_driver_tb;
       re[h] = 0.0;
       im[h] = 0.0;
     end
+    mean = 0.0;
 
     dut.step_ns = step_ps / 1000.0;
     dut.temp_c = temp_c;
@@ -66,6 +70,7 @@ module kardix_driver_tb;
     for (int k = 1; k <= periods * points + 1; k++) begin
       if (k > (periods - window) * points + 1) begin
         t = (k - 1) * step_s;
+        mean += i_load;
         for (int h = 1; h <= Harmonics; h++) begin
           re[h] += i_load * $cos(h * w * t);
           im[h] -= i_load * $sin(h * w * t);
@@ -88,6 +93,7 @@ module kardix_driver_tb;
     $display("model_thd_pct = %.6e", 100.0 * $sqrt(harmonics) / fundamental);
     $display("model_hd2 = %.6e", hd[2] / fundamental);
     $display("model_hd3 = %.6e", hd[3] / fundamental);
+    $display("model_mean_ua = %.6f", mean / (window * points) * 1e6);
     $finish;
   end
 

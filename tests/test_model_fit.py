@@ -225,3 +225,21 @@ def test_parameter_file_is_read_by_the_model(tmp_path):
         handle.write(model_fit.params_text("tt", 27.0, values, rtap).replace("f_pole", "f_pol"))
     with pytest.raises(model_fit.ModelError):
         model_fit.run_model(str(tmp_path), path)
+
+
+def test_x_current_follows_vcm_not_vrx(tmp_path):
+    values = {"temp_fit": 27.0, "tc1": 5e-4, "copy_gain": 1.0, "f_zero": 60e6, "f_pole": 20e6,
+              "r_out": 1e6, "c_out": 0.5e-12, "a2": 0.0, "b2": 0.0, "a3": 0.0, "b3": 0.0,
+              "i_ref": 500e-6}
+    rtap = [120 + 80 * code / 63 for code in range(64)]
+    path = os.path.join(tmp_path, "known.params")
+    with open(path, "w") as handle:
+        handle.write(model_fit.params_text("tt", 27.0, values, rtap))
+    centred = model_fit.run_model(str(tmp_path), path)
+
+    # vrx 10 mV from vcm would put 62.5 uA of DC through the tap if the model read inp - vrx
+    for offset in (10.0, -10.0):
+        shifted = model_fit.run_model(str(tmp_path), path, vrx_mv=offset)
+        assert abs(model_fit.figure(shifted, "model_mean_ua")) < 1.0
+        assert model_fit.figure(shifted, "model_amp_ua") == pytest.approx(
+            model_fit.figure(centred, "model_amp_ua"), rel=1e-6)

@@ -271,12 +271,12 @@ def compile_model(folder):
 
 
 def run_model(folder, params, freq=1e6, vpk=0.08, code=FIT_CODE, temp_c=27.0, binary=None,
-              log="model.log"):
+              log="model.log", vrx_mv=0.0):
     binary = binary or compile_model(folder)
     freq, vpk, temp_c = float(freq), float(vpk), float(temp_c)
     run = subprocess.run(
         ["vvp", "-n", binary, f"+params={params}", f"+freq={freq!r}", f"+vpk={vpk!r}",
-         f"+code={code}", f"+temp={temp_c!r}"], capture_output=True, text=True, cwd=folder)
+         f"+code={code}", f"+temp={temp_c!r}", f"+vrx_mv={float(vrx_mv)!r}"], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, log), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
