@@ -188,13 +188,20 @@ set mn3 [mos MN3 n 2 2.4 1 [lindex $col 1] $y_n2b top d]
 set mn2 [mos MN2 n 4 1 1 [lindex $col 2] $y_n2b top d]
 set mn1 [mos MN1 n 16 1 4 [lindex $col 3] $y_n2b top d]
 
-# fold columns, source above cascode above mirror cascode
+# fold columns, cascode above mirror cascode
 
 set fold {19.6 69.5}
-foreach side {1 2} x $fold fs {MP2 MP3} fc {MP8 MP9} mc {MN6 MN7} {
-    set src($side) [mos $fs p 32 1 4 [expr {$x + 1.29}] $y_p1 bottom d]
+foreach side {1 2} x $fold fc {MP8 MP9} mc {MN6 MN7} {
     set cas($side) [mos $fc p 32 1 4 $x $y_p2 top s]
     set mir($side) [mos $mc n 32 2 4 $x $y_n2a top d]
+}
+
+# fold sources MP2 and MP3 interleaved in ABBA with end dummies, two pieces each
+
+set src_x {35.2 39.0 42.8 46.6 50.4 54.2}
+set src_role {dummy a b b a dummy}
+foreach x $src_x k {0 1 2 3 4 5} {
+    set src($k) [mos MP23_$k p 16 1 2 $x $y_p1 bottom d]
 }
 
 # input pairs in common centroid with end dummies
@@ -248,9 +255,6 @@ hwire m1 $y_jog $x $x_vnc
 # fold columns
 
 foreach side {1 2} t_ft [list $t_ft1p $t_ft2p] t_fb [list $t_fb1 $t_fb2] {
-    reach [dict get $src($side) s] $y_p_top
-    land [dict get $src($side) g] $t_ibp
-    land [dict get $src($side) d] $t_ft
     land [dict get $cas($side) s] $t_ft
     land [dict get $cas($side) g] $t_vpc
     land [dict get $mir($side) g] $t_vnc
@@ -259,6 +263,19 @@ foreach side {1 2} t_ft [list $t_ft1p $t_ft2p] t_fb [list $t_fb1 $t_fb2] {
     vwire m1 $x $y0 [lindex [dict get $mir($side) d] 1]
 }
 set x_mid [lindex [dict get $cas(1) d] 0]
+
+foreach k {0 1 2 3 4 5} role $src_role {
+    reach [dict get $src($k) s] $y_p_top
+    if {$role eq "dummy"} {
+        lassign [dict get $src($k) g] gx
+        lassign [dict get $src($k) d] dx dy
+        vwire m1 $gx $dy $y_p_top
+        hwire m1 $dy [expr {$gx - 0.115}] $dx
+        continue
+    }
+    land [dict get $src($k) g] $t_ibp
+    land [dict get $src($k) d] [expr {$role eq "a" ? $t_ft1p : $t_ft2p}]
+}
 set x_out [lindex [dict get $cas(2) d] 0]
 via1 $x_mid $t_mid3
 
@@ -307,10 +324,10 @@ set x_mid_trunk 40.5
 set x_fb2 66.9
 set x_ft2 67.9
 
-track $t_ibp [lindex [dict get $mp0 g] 0] [lindex [dict get $src(2) g] 0]
+track $t_ibp [lindex [dict get $mp0 g] 0] [lindex [dict get $src(4) g] 0]
 track $t_vpc [lindex [dict get $mp5 g] 0] [lindex [dict get $cas(2) g] 0]
-track $t_ft1p [lindex [dict get $src(1) d] 0] $x_ft1
-track $t_ft2p $x_ft2 [lindex [dict get $src(2) d] 0]
+track $t_ft1p [lindex [dict get $cas(1) s] 0] [lindex [dict get $src(4) d] 0]
+track $t_ft2p [lindex [dict get $src(2) d] 0] [lindex [dict get $cas(2) s] 0]
 track $t_tp [lindex [dict get $mp1 d] 0] $x_tp
 track $t_fb1b $x_fb1 [lindex [dict get $pp(4) d] 0]
 track $t_fb2b [lindex [dict get $pp(2) d] 0] $x_fb2
