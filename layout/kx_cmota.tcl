@@ -295,6 +295,38 @@ proc dummy {name padedge faredge} {
     tie [dict get $::exits($name) s] $faredge
 }
 
+# Copies in common centroid take two sub-rows, each piece half the device, the second
+# sub-row in the opposite order. The sub-row next to the channel is wired as any row. The
+# other one shares its source stripes and takes gate and drain to the channel beside its
+# pieces, 1.0 um and 0.5 um left of the gate contact. Items are {name nets}.
+proc centroid {row x w l near far y_near y_far {gap 2.4}} {
+    lassign $::rows($row) kind bottom top y pads
+    foreach a $near b $far {
+        dev [lindex $a 0]_n $kind $w $l 1 $x $y_near $pads [lindex $a 1]
+        dev [lindex $b 0]_f $kind $w $l 1 $x $y_far $pads [lindex $b 1]
+        set x [expr {$x + $l + 0.29 + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+proc wide {name up down} {
+    foreach {term net} $::terms($name) {
+        set exit [dict get $::exits($name) $term]
+        lassign $exit x y dir
+        if {$term ne "s"} {
+            set side [expr {$term eq "d" ? $x - 1.1 : $x - 1.0}]
+            hwire m1 $y [expr {$side - 0.115}] [expr {$x + 0.115}]
+            set exit [list $side $y $dir]
+        }
+        set to [expr {$dir > 0 ? $up : $down}]
+        if {[string is double $to]} {
+            reach $exit $to $net
+        } else {
+            land $exit $to $net
+        }
+    }
+}
+
 # Rows are {kind, ring bottom, ring top, diffusion bottom, pad side, rails}. Devices go
 # left to right from x, each item {name w l nf nets}, and the last stripe is returned.
 proc place {row x items {gap 1.6}} {
@@ -340,7 +372,7 @@ set y_nb [expr {$y_nb_ring + 1.6}]
 set y_nb_top [expr {$y_nb + 20 + 1.6}]
 set y_nc_ring [channel C2 $y_nb_top $c2]
 set y_nc [expr {$y_nc_ring + 1.6}]
-set y_nc_top [expr {$y_nc + 20 + 1.6}]
+set y_nc_top [expr {$y_nc + 21.8 + 1.6}]
 set y_pb_ring [channel C3 $y_nc_top $c3]
 set y_pb [expr {$y_pb_ring + 1.4}]
 set y_pb_top [expr {$y_pb + 6 + 1.4}]
@@ -493,19 +525,27 @@ enclose nc $left [expr {$x + 1.2}]
 foreach k {1 2 3 4} { wire MI_$k C3 C2 }
 foreach k {0 5} { dummy MI_$k $y_nc_top $y_nc_ring }
 
-# 1:1 copies of the vcm side into m1 and m2, and the standing current of m2
-set x [expr {$x + 5.4}]
-set left [expr {$x - 1.2}]
-set x [place nc $x {
-    {MN1A 20 20 1 {d m1 g n1 s vss}}
-    {MN1D 20 20 1 {d n1 g n1 s vss}}
-    {MN1B 20 20 1 {d m2 g n1 s vss}}
-    {MQB 2 20 1 {d m2 g nbs s vss}}
-}]
+# 1:1 copies of the vcm side into m1 and m2 in common centroid, and the standing current
+# of m2
+set x [expr {$x + 6.6}]
+set left [expr {$x - 2.4}]
+set x [centroid nc $x 10 20 {
+    {MN1B {d m2 g n1 s vss}}
+    {MN1D {d n1 g n1 s vss}}
+    {MN1A {d m1 g n1 s vss}}
+} {
+    {MN1A {d m1 g n1 s vss}}
+    {MN1D {d n1 g n1 s vss}}
+    {MN1B {d m2 g n1 s vss}}
+} [expr {$y_nc + 11.8}] $y_nc]
+set x [place nc [expr {$x + 1.6}] {{MQB 2 20 1 {d m2 g nbs s vss}}}]
 enclose nc $left [expr {$x + 1.2}]
 
-foreach name {MN1A MN1D MN1B MQB} {
+foreach name {MN1B_n MN1D_n MN1A_n MQB} {
     wire $name C3 C2
+}
+foreach name {MN1A_f MN1D_f MN1B_f} {
+    wide $name C3 C2
 }
 
 # MDB in five sub-rows of 16 fingers, its series copy MDBO above them
@@ -576,15 +616,22 @@ set x 8.0
 set x [place pa $x {{MBP 10 2 1 {d ibp g ibp s vdd}}}]
 enclose pa 6.8 [expr {$x + 1.2}]
 
-set x [expr {$x + 5.4}]
-set left [expr {$x - 1.2}]
-set x [place pa $x {
-    {MIPC 10 20 1 {d n1 g ip s vdd}}
-    {MIP 10 20 1 {d ip g ip s vdd}}
-    {MIOA 10 20 1 {d m1 g im s vdd}}
-    {MIM 10 20 1 {d im g im s vdd}}
-    {MIOB 10 20 1 {d m2 g im s vdd}}
-}]
+# integrator loads and their 1:1 copies in common centroid
+set x [expr {$x + 6.6}]
+set left [expr {$x - 2.4}]
+set x [centroid pa $x 5 20 {
+    {MIOA {d m1 g im s vdd}}
+    {MIPC {d n1 g ip s vdd}}
+    {MIM {d im g im s vdd}}
+    {MIP {d ip g ip s vdd}}
+    {MIOB {d m2 g im s vdd}}
+} {
+    {MIOB {d m2 g im s vdd}}
+    {MIP {d ip g ip s vdd}}
+    {MIM {d im g im s vdd}}
+    {MIPC {d n1 g ip s vdd}}
+    {MIOA {d m1 g im s vdd}}
+} $y_pa [expr {$y_pa + 7.0}]]
 enclose pa $left [expr {$x + 1.2}]
 
 set x [expr {$x + 5.4}]
@@ -597,8 +644,11 @@ set left [expr {$x - 1.2}]
 set x [place pa $x {{MXS 16 2 1 {d out g xd s vdd}}}]
 enclose pa $left [expr {$x + 1.2}]
 
-foreach name {MBP MIPC MIP MIOA MIM MIOB MKP MXS} {
+foreach name {MBP MIOA_n MIPC_n MIM_n MIP_n MIOB_n MKP MXS} {
     wire $name $y_pa_top C4
+}
+foreach name {MIOB_f MIP_f MIM_f MIPC_f MIOA_f} {
+    wide $name $y_pa_top C4
 }
 
 # MDA in five sub-rows of 16 fingers, its series copy MDAO below them
