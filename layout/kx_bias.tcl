@@ -175,13 +175,13 @@ lassign $cu t_vcp t_net2u t_vbp
 
 proc colx {k} { expr {$::x0 + $k * $::pitch} }
 
-# nmos mirror array, gates on ibias, with the reference in the middle and dummies at
-# the ends; MNH has no cascode and feeds the pmos diode MPH
+# nmos mirror array on ibias, reference in the middle, dummies at the ends. MNH has no
+# cascode and feeds the pmos diode MPH.
 set nsrc {dummy MNO_buf MNO_bpi MNO_bpo MNO_bni MNP MNR MNC MNH MNO_bno MNO_mpr MNO_mpb MNO_cm dummy}
 set ncas {dummy MNCO_buf MNCO_bpi MNCO_bpo MNCO_bni MNCP MNCR MNCC {} MNCO_bno MNCO_mpr MNCO_mpb MNCO_cm dummy}
 set nout {{} ibp_buf ibp_bpi ibp_bpo ibp_bni vbp ibias vcp net2 ibp_bno ibp_mpr ibp_mpb ibp_cm {}}
 
-# pmos mirror array, gates on vbp, reference in the middle; MPH and MPV make vcn
+# pmos mirror array on vbp, reference in the middle, then MPH and MPV for vcn
 set psrc {dummy MPO_op MPO_buf MPO_bpi MPO_bpo MPR MPO_bni MPO_bno MPO_mnr MPO_cm dummy MPH MPV dummy}
 set pcas {dummy MPCO_op MPCO_buf MPCO_bpi MPCO_bpo MPCR MPCO_bni MPCO_bno MPCO_mnr MPCO_cm dummy {} {} dummy}
 set pout {{} ibn_op ibn_buf ibn_bpi ibn_bpo vbp ibn_bni ibn_bno ibn_mnr ibn_cm {} net2 vcn {}}
@@ -212,8 +212,8 @@ foreach name $psrc cname $pcas {
 }
 set mpc [mos MPC p 7.5 4 1 [colx 14] $y_pt bottom d]
 
-# guard rings, with a tap row between the pmos rows since no point of a pmos may lie
-# 15 um or more from an n tap
+# guard rings, and a tap row between the pmos rows because no pmos diffusion may lie
+# 15 um or more from an n tap (LU.3)
 
 set ring_right [expr {[colx 14] + 4.29 + 1.5}]
 ring n $ring_left $y_n_ring $ring_right $y_n_top 0 1
@@ -273,7 +273,8 @@ land [dict get $mpc g] $t_vcp
 land [dict get $mpc d] $t_vcp
 land [dict get $ps(11) d] $t_net2u
 
-# drains into the middle channel: outputs end there as pins, bias nets land on tracks
+# Drains go into the middle channel. Outputs end there as pins and bias nets land on
+# tracks.
 
 set middle [dict create ibias $t_ibias2 vcp $t_vcp2 net2 $t_net2m vbp $t_vbp2 vcn $t_vcn2]
 proc pin {name layer x y} {
