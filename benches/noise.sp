@@ -18,6 +18,20 @@ icheck 0 rnode dc 0 ac 1
 .control
 set num_threads=1
 
+* a working driver holds out at vcm and gives 1/R_tap at 100 kHz
+op
+let offset_mv = (v(out) - v(vcm))*1e3
+set offset = "$&offset_mv"
+ac lin 1 100k 100k
+let rtap = mag((v(xdut.sense) - v(xdut.bottom))/i(vrefrx))
+let gm_ratio = mag(v(load)/v(inp))/rload*rtap
+set works = 0
+if (abs($offset) lt 50) & (abs(gm_ratio - 1) lt 0.1)
+  set works = 1
+end
+echo "noise_out_offset_mv = $offset"
+echo "noise_gm_ratio = $&gm_ratio"
+
 * load current noise, the 50 ohm source of inp included; the spectrum lands in plot noise1
 noise v(load) vinp dec 20 1k 10meg
 let in_spectrum = noise1.onoise_spectrum/rload
@@ -37,6 +51,12 @@ let noise_100k_pa = in_spectrum[40]*1e12
 let noise_1m_pa = in_spectrum[60]*1e12
 if (abs(freq[20]/10k - 1) gt 1e-3) | (abs(freq[60]/1meg - 1) gt 1e-3)
   echo "noise: the sweep points are not at 10 kHz, 100 kHz and 1 MHz"
+  let noise_1m_pa = 1e6
+end
+if $works eq 0
+  echo "noise: the driver is not working, so its noise is not read"
+  let noise_10k_pa = 1e6
+  let noise_100k_pa = 1e6
   let noise_1m_pa = 1e6
 end
 echo "noise_10k_pa = $&noise_10k_pa"

@@ -8,8 +8,8 @@ xdut vdd 0 vddd inp vcm vrx ibias out trim0 trim1 trim2 trim3 trim4 trim5 kardix
 cblk out load 100n
 rl load 0 {rload}
 
-* tester: 10 MHz clock with 2 ns edges, and a comparator at 500 uA through 500 ohm
-vclk clka 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
+* tester: 2 MHz clock with 2 ns edges, and a comparator at 500 uA through 500 ohm
+vclk clka 0 pulse(0 {vddd} 0 2n 2n 248n 500n)
 aclk [clka] [clk] clock_in
 .model clock_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 acmp [load] [cmp] level_cmp
@@ -33,9 +33,9 @@ rdone dones 0 100k
 .control
 set num_threads=1
 save v(load) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(dones)
-tran 10n 140u 0 20n
+tran 10n 80u 0 20n
 foreach pin trim0 trim1 trim2 trim3 trim4 trim5 dones
-  meas tran final_{$pin} find v({$pin}) at=139u
+  meas tran final_{$pin} find v({$pin}) at=79u
 end
 .endc
 .end

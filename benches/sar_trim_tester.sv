@@ -1,7 +1,10 @@
 `timescale 1ns / 1ps
 
-// production tester around the trim controller: one code change per two periods of the
-// 100 kHz stimulus at a 10 MHz clock, and a peak flag over the period around the middle peak
+// production tester around the trim controller, in the compressed timing of the transistor bench:
+// one decision per period of the 100 kHz stimulus at a 2 MHz clock. Each code change lands on a
+// negative current peak, and the comparator is latched over the half period around the next
+// positive peak. The latch is set by the comparator edge itself, since at this clock a narrow
+// peak can fall between two clock edges.
 module sar_trim_tester (
     input  logic clk,
     input  logic cmp,
@@ -14,9 +17,10 @@ module sar_trim_tester (
     output logic done
 );
 
-  localparam int Period = 100;
-  localparam int Step = 2 * Period;
-  localparam int FirstStep = Period;
+  localparam int Period = 20;
+  localparam int Step = Period;
+  // cycle 30 is the negative peak at 15 us
+  localparam int FirstStep = 3 * Period / 2;
   // the controller applies a decision three clocks after the strobe edge; strobing that early
   // lands each code change on a current peak, where the blocking capacitor takes no step
   localparam int Lead = 3;
@@ -26,7 +30,7 @@ module sar_trim_tester (
   logic       strobe = 1'b0;
   logic       above = 1'b0;
   logic       seen = 1'b0;
-  logic [1:0] cmp_sync = 2'b00;
+  logic       window = 1'b0;
   int         cycle = 0;
   logic [5:0] trim;
 
@@ -45,19 +49,24 @@ module sar_trim_tester (
   int offset;
   assign offset = (cycle - FirstStep) % Step;
 
+  // comparator latch, cleared while the window is shut
+  always @(posedge cmp or negedge window) begin
+    if (!window) seen <= 1'b0;
+    else seen <= 1'b1;
+  end
+
   always_ff @(posedge clk) begin
     cycle    <= cycle + 1;
-    cmp_sync <= {cmp_sync[0], cmp};
     rst_n    <= (cycle >= 4);
     start    <= (cycle >= 8 && cycle < 12);
 
     if (cycle >= FirstStep && cycle < FirstStep + 6 * Step) begin
-      // the window is centred on the current peak half-way through the step
-      if (offset == Period / 2) seen <= cmp_sync[1];
-      else if (offset > Period / 2 && offset < 3 * Period / 2) seen <= seen | cmp_sync[1];
-      if (offset == Step - Lead - 2) above <= seen;
+      // the window is centred on the positive peak half-way through the step
+      window <= (offset >= Period / 4 && offset < 3 * Period / 4);
+      if (offset == 3 * Period / 4) above <= seen;
       strobe <= (offset >= Step - Lead - 1);
     end else begin
+      window <= 1'b0;
       strobe <= 1'b0;
     end
   end

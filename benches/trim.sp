@@ -31,6 +31,17 @@ set row_temp = "$&row_temp"
 
 * trim point: 27 C, 3.3 V, six steps MSB first as the controller makes them: a bit is kept
 * while the load amplitude stays above 500 uA, since a higher code is more resistance
+alterparam vdd = 3.3
+reset
+option temp = 27
+op
+let search_temp = v(tempnode)
+let search_vdd = @vsup[dc]
+echo "trim_search_temp_c = $&search_temp"
+echo "trim_search_vdd = $&search_vdd"
+echo "row_temp_c = $row_temp"
+echo "row_vdd = $row_vdd"
+destroy $curplot
 set trim = 0
 foreach bit 32 16 8 4 2 1
   let trial = $trim + $bit

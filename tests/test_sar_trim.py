@@ -59,3 +59,19 @@ def test_missing_pin_or_done_fails():
         sar_trim.code_from_pins(text, 1.8)
     with pytest.raises(sar_trim.TrimError):
         sar_trim.code_from_pins(pins(5, done=0.0), 1.8)
+
+
+def test_sweep_of_a_working_driver_passes():
+    sar_trim.check_sweep("codes_out_offset_mv = -3.2\ncodes_gm_error_pct = 0.4\n")
+
+
+@pytest.mark.parametrize("text", [
+    "codes_out_offset_mv = -3.2\ncodes_gm_error_pct = 12\n",
+    "codes_out_offset_mv = 61\ncodes_gm_error_pct = 0.4\n",
+    "codes_out_offset_mv = -61\ncodes_gm_error_pct = 0.4\n",
+    "codes_gm_error_pct = 0.4\n",
+    "codes_out_offset_mv = 1\ncodes_gm_error_pct = \n",
+])
+def test_sweep_of_a_dead_driver_or_without_its_check_fails(text):
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.check_sweep(text)

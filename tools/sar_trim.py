@@ -36,6 +36,20 @@ def parse_sweep(text):
     return amplitudes
 
 
+def check_sweep(text):
+    """A working driver keeps out within 50 mV of vcm and every code within 10 % of 80 mV / R_tap."""
+    figures = {}
+    for name in ("codes_out_offset_mv", "codes_gm_error_pct"):
+        match = re.search(rf"^{name} = {NUMBER}\s*$", text, flags=re.MULTILINE)
+        if not match:
+            raise TrimError(f"the sweep gives no {name}")
+        figures[name] = float(match.group(1))
+    if abs(figures["codes_out_offset_mv"]) > 50:
+        raise TrimError(f"out sits {figures['codes_out_offset_mv']:g} mV from vcm")
+    if figures["codes_gm_error_pct"] > 10:
+        raise TrimError(f"a code is {figures['codes_gm_error_pct']:g} % off 80 mV / R_tap")
+
+
 def code_from_pins(text, vddd):
     """Final code from the trim pin voltages; a pin between 30 % and 70 % of vddd is no bit."""
     volts = {}
@@ -93,6 +107,7 @@ def main():
         return 1
     try:
         sweep = run_deck("benches/sar_sweep.sp", header, netlist, folder, "sweep")
+        check_sweep(sweep)
         best = best_code(parse_sweep(sweep))
         run = run_deck("benches/sar_run.sp", header, netlist, folder, "sar", {"SAR_VVP": vvp})
         code = code_from_pins(run, vddd)
