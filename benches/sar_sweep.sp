@@ -9,7 +9,7 @@ xdut vdd 0 vddd inp vcm vrx ibias out trim0 trim1 trim2 trim3 trim4 trim5 kardix
 cblk out load 100n
 rl load 0 {rload}
 
-.csparam rload={rload} vpk={vpk}
+.csparam rload={rload} vpk={vpk} vddd={vddd}
 
 .control
 set num_threads=1
@@ -22,8 +22,12 @@ echo "codes_out_offset_mv = $&offset_mv"
 destroy $curplot
 set worst = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alterparam code = $k
-  reset
+  * the trim drivers are altered in place, since a reset would rebuild the whole circuit
+  let code_now = $k
+  foreach bit 0 1 2 3 4 5
+    let level = vddd*(floor(code_now/2^$bit) - 2*floor(code_now/2^($bit + 1)))
+    alter vtr{$bit} dc = $&level
+  end
   ac lin 1 100k 100k
   let amp_ua = mag(v(load))/rload*1e6
   echo "sweep_amp_ua $k $&amp_ua"

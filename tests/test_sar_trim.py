@@ -75,3 +75,29 @@ def test_sweep_of_a_working_driver_passes():
 def test_sweep_of_a_dead_driver_or_without_its_check_fails(text):
     with pytest.raises(sar_trim.TrimError):
         sar_trim.check_sweep(text)
+
+
+def test_nodesets_keep_the_analog_nets_and_leave_out_the_trim_path():
+    text = "\n".join([
+        "xdut.x = 1.600366e+00",
+        "xdut.xcm.fbg_int = 1.8e+00",
+        "out = 1.601607e+00",
+        "xdut.sel_hi4 = 3.3e+00",
+        "xdut.t5 = 3.3e+00",
+        "xdut.tb0 = 3.3e+00",
+        "xdut.xls3.net1 = 1.8e+00",
+        "xdut.xdeclo.net1[7] = 3.3e+00",
+        "xdut.xrx.tap12 = 1.55e+00",
+        "trim3 = 0.0e+00",
+        "vsup#branch = -1.7e-03",
+    ])
+    lines = sar_trim.nodesets(text).splitlines()
+    assert lines == [".nodeset v(xdut.x)=1.60037", ".nodeset v(xdut.xcm.fbg_int)=1.8",
+                     ".nodeset v(out)=1.60161"]
+
+
+def test_operating_point_without_x_fails():
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.nodesets("out = 1.6\nxdut.xcm.fbg = 1.8\n")
+    with pytest.raises(sar_trim.TrimError):
+        sar_trim.nodesets("xdut.x = nan\n")

@@ -36,6 +36,29 @@ def parse_sweep(text):
     return amplitudes
 
 
+# nets of the trim path, whose levels follow the code, and the bench's own sources
+CODE_NETS = re.compile(r"(xdut\.(sel_(hi|lo)\d|t\d|tb\d|xls\d\..*|xdec(lo|hi)\..*|xrx\..*)|trim\d|trs\d)")
+NODE = re.compile(r"[A-Za-z0-9_.]+")
+
+
+def nodesets(text):
+    """.nodeset lines from the node voltages that 'print all' gives after an operating point,
+    leaving out the trim path. Each code's operating point then starts next to the analog solution
+    and needs no gmin stepping, which is what made the 64-code sweep slow."""
+    lines = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\S+) = " + NUMBER + r"\s*", line)
+        if not match or "#" in match.group(1):
+            continue
+        name = match.group(1)
+        if not NODE.fullmatch(name) or CODE_NETS.fullmatch(name):
+            continue
+        lines.append(f".nodeset v({name})={float(match.group(2)):.6g}")
+    if not any(line.startswith(".nodeset v(xdut.x)=") for line in lines):
+        raise TrimError("the operating point gives no voltage for x")
+    return "\n".join(lines)
+
+
 def check_sweep(text):
     """A working driver keeps out within 50 mV of vcm and every code within 10 % of 80 mV / R_tap."""
     figures = {}
@@ -106,7 +129,9 @@ def main():
         print(f"sar_trim: {vvp} is not built (make rtl)", file=sys.stderr)
         return 1
     try:
-        sweep = run_deck("benches/sar_sweep.sp", header, netlist, folder, "sweep")
+        start = run_deck("benches/sar_op.sp", header, netlist, folder, "operating_point")
+        sweep = run_deck("benches/sar_sweep.sp", header, netlist, folder, "sweep",
+                         {"\n.control\n": "\n" + nodesets(start) + "\n.control\n"})
         check_sweep(sweep)
         best = best_code(parse_sweep(sweep))
         run = run_deck("benches/sar_run.sp", header, netlist, folder, "sar", {"SAR_VVP": vvp})
