@@ -58,6 +58,16 @@ Result
 
 A higher code means a longer R_X and a smaller current, so a bit is kept when the load is still
 above target. The final code is the largest whose amplitude exceeds 500 uA, which is within one
-code of the code nearest to 500 uA. The bench ``sar_trim`` runs this procedure on the transistor
+code of the code nearest to 500 uA. The bench ``sar_trim`` runs the controller on the transistor
 circuit, with the tester's comparator and sequencer as bench elements, and compares the code
 with an AC sweep of all 64 codes.
+
+The bench uses a compressed form of the sequence so that it fits in CI. The clock runs at 2 MHz
+and each decision takes one stimulus period (10 us) instead of two. Each code change lands on a
+negative peak of the load current, where the blocking capacitor's AC voltage is also zero, and
+the comparator is read over the half period centred on the following positive peak. The
+comparator output sets a latch directly, because at this clock a narrow peak can fall between two
+clock edges. The controller makes the same six decisions as in production, and the whole trim
+takes 75 us after the first step. The AC sweep starts each code's operating point from the
+analog node voltages of code 32, which removes the gmin stepping that made the sweep take most
+of the bench's time.
