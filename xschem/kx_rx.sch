@@ -6,21 +6,6 @@ S {}
 E {}
 T {string, 200 ohm from x to vrx} -200 -660 0 0 0.3 0.3 {}
 T {sense tree} 1080 -660 0 0 0.3 0.3 {}
-T {wire loads from a sketch of the block at 260 x 110 um: the string folded into eight columns,
-one per group, each with its eight first-level switches beside it, the second-level switches
-in a row above the columns, and the kelvin switches at the vrx end next to the ports.
-Metal2 0.3 um wide at 81 aF/um (sky130A.tech metal2 areacap 17.5 aF/um2 plus two edges of 37.76 aF/um)} 1080 -620 0 0 0.2 0.2 {}
-T {sense: along the row of
-second-level switches to
-the port, 260 um} 1960 -110 0 0 0.2 0.2 {}
-T {mid: along each group
-of 8 switches to its
-second-level switch,
-85 um each} 1620 -100 0 0 0.2 0.2 {}
-T {bottom: kelvin switches
-to the port, 40 um} 1960 300 0 0 0.2 0.2 {}
-T {kelvin: between the two
-kelvin switches, 15 um} 1420 320 0 0 0.2 0.2 {}
 T {select inverters} 1060 440 0 0 0.3 0.3 {}
 T {upper block, 6 units
 of 490 ohm in parallel,
@@ -77,8 +62,6 @@ N 80 -200 40 -200 {}
 N 100 -170 100 0 {}
 N -200 0 100 0 {}
 N 100 0 900 0 {}
-N 900 0 1200 0 {}
-N 1200 0 1800 0 {}
 N 300 -430 300 -480 {bus=true}
 N 500 -430 500 -480 {bus=true}
 N 700 -430 700 -480 {bus=true}
@@ -98,32 +81,21 @@ N 1140 -220 1080 -220 {bus=true}
 N 1140 -180 1080 -180 {bus=true}
 N 1260 -220 1320 -220 {bus=true}
 N 1260 -180 1320 -180 {bus=true}
-N 1200 -140 1200 0 {}
 N 1740 -220 1680 -220 {bus=true}
 N 1740 -180 1680 -180 {bus=true}
 N 1860 -180 1920 -180 {bus=true}
 N 1860 -220 2100 -220 {}
 N 2100 -220 2200 -220 {}
-N 2100 -220 2100 -190 {}
-N 1500 -120 1500 -90 {bus=true}
-N 1800 -140 1800 0 {}
 N 900 0 900 180 {}
 N 900 180 1140 180 {}
-N 900 300 900 180 {}
-N 1200 260 1200 300 {}
-N 1200 300 900 300 {}
-N 1600 300 1200 300 {}
-N 1600 260 1600 300 {}
 N 1140 220 1100 220 {}
 N 1260 220 1300 220 {}
 N 1260 180 1400 180 {}
 N 1400 180 1540 180 {}
-N 1400 180 1400 210 {}
 N 1540 220 1500 220 {}
 N 1660 220 1700 220 {}
 N 1660 180 2100 180 {}
 N 2100 180 2200 180 {}
-N 2100 180 2100 210 {}
 N 900 500 1220 500 {}
 N 1220 500 1340 500 {}
 N 1340 500 1820 500 {}
@@ -160,21 +132,52 @@ N 1740 700 1660 700 {bus=true}
 N 1820 630 1820 700 {bus=true}
 N 1820 700 1820 770 {bus=true}
 N 1820 700 1900 700 {bus=true}
+N 100 170 100 140 {}
+N 100 230 100 260 {}
+N 80 200 40 200 {}
+N 100 370 100 340 {bus=true}
+N 100 430 100 460 {bus=true}
+N 80 400 40 400 {}
+N 400 170 400 140 {}
+N 400 230 400 260 {}
+N 380 200 340 200 {}
+N 400 370 400 340 {bus=true}
+N 400 430 400 460 {bus=true}
+N 380 400 340 400 {}
+T {well bias, equal units: pwb = 7/8 vrx
+and nwb = vrx + (vdd - vrx) / 7, so
+no switch junction is forward biased
+at a tap from 1.47 to 1.73 V} -200 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 200 0 0 {name=RPW L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=RPS[1..7] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 200 0 0 {name=RNW L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=RNS[1..6] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 140 0 0 {name=l33 sig_type=std_logic lab=vrx}
+C {devices/lab_pin.sym} 100 260 0 0 {name=l34 sig_type=std_logic lab=pwb}
+C {devices/lab_pin.sym} 40 200 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 340 0 0 {name=l36 sig_type=std_logic lab=pwb,ps[1..6]}
+C {devices/lab_pin.sym} 100 460 0 0 {name=l37 sig_type=std_logic lab=ps[1..6],vss}
+C {devices/lab_pin.sym} 40 400 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 140 0 0 {name=l39 sig_type=std_logic lab=nwb}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l40 sig_type=std_logic lab=vrx}
+C {devices/lab_pin.sym} 340 200 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 340 0 0 {name=l42 sig_type=std_logic lab=vdd,ns[1..5]}
+C {devices/lab_pin.sym} 400 460 0 0 {name=l43 sig_type=std_logic lab=ns[1..5],nwb}
+C {devices/lab_pin.sym} 340 400 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 -140 0 0 {name=l45 sig_type=std_logic lab=pwb}
+C {devices/lab_pin.sym} 1200 -260 0 0 {name=l46 sig_type=std_logic lab=nwb}
+C {devices/lab_pin.sym} 1800 -140 0 0 {name=l47 sig_type=std_logic lab=pwb}
+C {devices/lab_pin.sym} 1800 -260 0 0 {name=l48 sig_type=std_logic lab=nwb}
+C {devices/lab_pin.sym} 1200 260 0 0 {name=l49 sig_type=std_logic lab=pwb}
+C {devices/lab_pin.sym} 1200 140 0 0 {name=l50 sig_type=std_logic lab=nwb}
+C {devices/lab_pin.sym} 1600 260 0 0 {name=l51 sig_type=std_logic lab=pwb}
+C {devices/lab_pin.sym} 1600 140 0 0 {name=l52 sig_type=std_logic lab=nwb}
 C {devices/iopin.sym} 900 500 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 900 900 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -200 -500 0 1 {name=p3 lab=x}
 C {devices/iopin.sym} -200 0 0 1 {name=p4 lab=vrx}
 C {devices/opin.sym} 2200 -220 0 0 {name=p5 lab=sense}
 C {devices/opin.sym} 2200 180 0 0 {name=p6 lab=bottom}
-C {devices/capa.sym} 2100 -160 0 0 {name=Cwsense m=1 value=21f}
-C {devices/lab_pin.sym} 2100 -130 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2100 240 0 0 {name=Cwbottom m=1 value=3f}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 240 0 0 {name=Cwkelvin m=1 value=1f}
-C {devices/lab_pin.sym} 1400 270 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 -60 0 0 {name=Cwmid[0..7] m=1 value=7f}
-C {devices/lab_pin.sym} 1500 -120 0 0 {name=l25 sig_type=std_logic lab=mid[0..7]}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/ipin.sym} 1660 700 0 0 {name=p7 lab=sel_hi[0..7]}
 C {devices/ipin.sym} 1060 700 0 0 {name=p8 lab=sel_lo[0..7]}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l1 sig_type=std_logic lab=vss}
