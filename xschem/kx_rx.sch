@@ -148,10 +148,10 @@ T {well bias, equal units: pwb = 7/8 vrx
 and nwb = vrx + (vdd - vrx) / 7, so
 no switch junction is forward biased
 at a tap from 1.47 to 1.73 V} -200 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 200 0 0 {name=RPW L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=RPS[1..7] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 200 0 0 {name=RNW L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=RNS[1..6] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 200 0 0 {name=RPW L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 400 0 0 {name=RPS[1..7] L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 200 0 0 {name=RNW L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=RNS[1..6] L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 140 0 0 {name=l33 sig_type=std_logic lab=vrx}
 C {devices/lab_pin.sym} 100 260 0 0 {name=l34 sig_type=std_logic lab=pwb}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l35 sig_type=std_logic lab=vss}
