@@ -73,9 +73,9 @@ proc ux {c} { expr {$::x0 + $c * $::pitch} }
 
 set ylo 3.0
 set llo 15.665
-set yup 23.825
 set lup 7.447
-set ydiv 44.0
+set yup [expr {$ylo + $llo + 5.16}]
+set ydiv [expr {$yup + $lup + 12.728}]
 set rowpitch 12.0
 resrow rlo [ux 0] $ylo $llo 10
 resrow rup [ux 0] $yup $lup 8
@@ -197,7 +197,6 @@ set colpitch 26.5
 proc xt {j} { expr {$::xs0 + $j * $::colpitch} }
 proc xg {j} { expr {[xt $j] + 11.5} }
 set xlo [expr {[xg 7] + 10.0}]
-set xend [expr {$xlo + 9.0}]
 set yvdd [expr {[yc 8] + 8.5}]
 set yvss [expr {[yc 8] + 10.0}]
 
@@ -434,8 +433,8 @@ for {set g 0} {$g < 8} {incr g} {
 
 # sense, well bias and supply lines
 set ys [expr {[yc 8] - 4.1 + 7.7}]
-rect m3 [expr {[xt 0] - 0.8}] [expr {$ys - 0.15}] $xend [expr {$ys + 0.15}]
-box [expr {$xend - 0.6}]um [expr {$ys - 0.15}]um ${xend}um [expr {$ys + 0.15}]um
+rect m3 [expr {[xt 0] - 1.4}] [expr {$ys - 0.15}] [expr {[xt 7] - 0.5}] [expr {$ys + 0.15}]
+box [expr {[xt 0] - 1.4}]um [expr {$ys - 0.15}]um [expr {[xt 0] - 0.8}]um [expr {$ys + 0.15}]um
 label sense c m3
 port make
 rect m3 [expr {[bridge 7] - 0.15}] [expr {$ypw - 0.15}] [expr {[xt 7] + 1.2}] [expr {$ypw + 0.15}]
