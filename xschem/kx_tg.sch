@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {nmos half in the isolated p-well,
-642 ohm with MP at 1.73 V,
+637 ohm with MP at 1.73 V,
 ss, 3.0 V, 0 C} -220 130 0 0 0.2 0.2 {}
 T {pmos half in the n-well,
 b on the inner strips
