@@ -35,6 +35,11 @@ xbno vdd vss dn a gcn ibn_bno ibp_bno kx_boost
 * common-mode loop
 xcm vdd vss out vcm fbg a ibn_cm ibp_cm kx_cmota
 
+* well junctions that extraction leaves out: the sense switches' isolated p-wells (pwb) in their
+* deep n-wells (nwb), areas and perimeters from the layout of kx_rx
+dpw2dn_rx xrx.pwb xrx.nwb sky130_fd_pr__model__parasitic__diode_pw2dn area=5766.4 pj=2616.12
+dps2dn_rx vss xrx.nwb sky130_fd_pr__model__parasitic__diode_ps2dn area=9408 pj=1960
+
 * estimated wire loads between blocks, metal2 at 81 aF/um (0.3 um wide) or 110 aF/um (2 um wide),
 * from a floorplan with kx_bias along the bottom (420 um), the x path on the left and the mirrors,
 * boosters and kx_cmota on the right; lengths from that sketch
