@@ -6,24 +6,6 @@ S {}
 E {}
 T {bias} -200 -560 0 0 0.3 0.3 {}
 T {differential-difference input with cascoded mirror load} 560 -560 0 0 0.3 0.3 {}
-T {wire loads: block sketched at 110 x 90 um, metal2 0.3 um wide at 81 aF/um
-(sky130A.tech metal2 areacap 17.5 aF/um2 plus two edges of 37.76 aF/um)} 560 -530 0 0 0.2 0.2 {}
-T {nd: across the quad,
-to M10 and the mirror
-gates, 100 um} 400 -90 0 0 0.2 0.2 {}
-T {n1: across the quad,
-to Mcg and on to
-M12, 120 um} 2030 40 0 0 0.2 0.2 {}
-T {nc: Mcg to the bottom
-plate of C1, 40 um} 1760 -170 0 0 0.2 0.2 {}
-T {v2: M12 and M13 to
-C1 and the port, 40 um} 2330 100 0 0 0.2 0.2 {}
-T {tail_a: across the
-quad and down to M3,
-65 um} 460 160 0 0 0.2 0.2 {}
-T {tail_b: across the
-quad and down to M4,
-65 um} 1360 220 0 0 0.2 0.2 {}
 T {second stage} 2100 -560 0 0 0.3 0.3 {}
 T {bias diode for the
 10 uA ibn reference} 30 345 0 0 0.2 0.2 {}
@@ -62,10 +44,10 @@ by offset} 1430 -40 0 0 0.2 0.2 {}
 T {equal to M5, so the
 pair is balanced at
 zero input} 1830 -40 0 0 0.2 0.2 {}
-T {4x mirror, tail of
-the inp and vcm pair} 830 345 0 0 0.2 0.2 {}
-T {4x mirror, tail of the
-sense and bottom pair} 1630 345 0 0 0.2 0.2 {}
+T {4x of M18, tail of
+the inp and vcm pair} 830 245 0 0 0.2 0.2 {}
+T {4x of M18, tail of the
+sense and bottom pair} 1630 245 0 0 0.2 0.2 {}
 T {second stage, short
 for speed, w sets n1
 equal to nd} 2230 -465 0 0 0.2 0.2 {}
@@ -132,9 +114,6 @@ N 920 -180 1060 -180 {}
 N 1060 -180 1380 -180 {}
 N 1060 -180 1060 -140 {}
 N 1150 -100 1150 -300 {}
-N 540 -100 620 -100 {}
-N 540 -100 540 -70 {}
-N 540 -10 540 10 {}
 N 620 -100 880 -100 {}
 N 880 -100 1020 -100 {}
 N 1020 -100 1150 -100 {}
@@ -144,7 +123,6 @@ N 1420 -270 1420 -240 {}
 N 1420 -240 1420 -210 {}
 N 1420 -240 1700 -240 {}
 N 1700 -240 1800 -240 {}
-N 1700 -240 1700 -210 {}
 N 1800 -240 1800 -270 {}
 N 1800 -330 1800 -380 {}
 N 1800 -380 2080 -380 {}
@@ -156,7 +134,6 @@ N 1420 -60 1820 -60 {}
 N 1820 30 1820 -60 {}
 N 1820 -60 2000 -60 {}
 N 2000 -60 2120 -60 {}
-N 2000 -60 2000 -30 {}
 N 2120 -60 2120 -300 {}
 N 2120 -300 2180 -300 {}
 N 580 60 520 60 {}
@@ -170,22 +147,22 @@ N 1820 60 1940 60 {}
 N 620 90 620 140 {}
 N 620 140 700 140 {}
 N 700 140 820 140 {}
-N 700 140 700 170 {}
 N 820 140 1420 140 {}
 N 1420 90 1420 140 {}
 N 1020 90 1020 190 {}
 N 1020 190 1300 190 {}
 N 1300 190 1620 190 {}
-N 1300 190 1300 220 {}
 N 1620 190 1820 190 {}
 N 1820 90 1820 190 {}
 N 820 270 820 140 {}
 N 1620 270 1620 190 {}
-N 820 330 820 440 {}
+N 820 330 820 370 {}
+N 820 430 820 440 {}
 N 820 300 940 300 {}
 N 940 300 940 440 {}
 N 780 300 740 300 {}
-N 1620 330 1620 440 {}
+N 1620 330 1620 370 {}
+N 1620 430 1620 440 {}
 N 1620 300 1740 300 {}
 N 1740 300 1740 440 {}
 N 1580 300 1540 300 {}
@@ -197,7 +174,6 @@ N 2220 -240 2220 0 {}
 N 2220 0 2220 230 {}
 N 2220 0 2300 0 {}
 N 2300 0 2400 0 {}
-N 2300 0 2300 30 {}
 N 2220 290 2220 440 {}
 N 2220 260 2340 260 {}
 N 2340 260 2340 440 {}
@@ -212,8 +188,8 @@ C {devices/opin.sym} 2400 0 0 0 {name=p7 lab=v2}
 C {devices/ipin.sym} -200 200 0 0 {name=p8 lab=ibn}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l1 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1060 -140 0 0 {name=l2 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 740 300 0 0 {name=l3 sig_type=std_logic lab=ibn}
-C {devices/lab_pin.sym} 1540 300 0 0 {name=l4 sig_type=std_logic lab=ibn}
+C {devices/lab_pin.sym} 740 300 0 0 {name=l3 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 1540 300 0 0 {name=l4 sig_type=std_logic lab=tref}
 C {devices/lab_pin.sym} 2140 260 0 0 {name=l5 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 740 60 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 60 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -222,18 +198,6 @@ C {devices/lab_pin.sym} 1940 60 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1540 -180 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1400 -400 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 540 -40 0 0 {name=Cwnd m=1 value=8f}
-C {devices/lab_pin.sym} 540 10 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2000 0 0 0 {name=Cwn1 m=1 value=10f}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 -180 0 0 {name=Cwnc m=1 value=3f}
-C {devices/lab_pin.sym} 1700 -150 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2300 60 0 0 {name=Cwv2 m=1 value=3f}
-C {devices/lab_pin.sym} 2300 90 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 200 0 0 {name=Cwta m=1 value=5f}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1300 250 0 0 {name=Cwtb m=1 value=5f}
-C {devices/lab_pin.sym} 1300 280 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=M1 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=M17 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 300 0 0 {name=M16 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -247,8 +211,49 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 60 0 0 {name=M6 L=4 W=56 nf=2 mult=1 ad=
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 60 0 0 {name=M7 L=4 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 60 0 0 {name=M5 L=4 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 60 0 0 {name=M8 L=4 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=M3 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=M4 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=M3 L=5 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=M4 L=5 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -300 0 0 {name=M12 L=1 W=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 260 0 0 {name=M13 L=1 W=90 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {tail reference} -640 -560 0 0 0.3 0.3 {}
+T {copy of M17, 10 uA
+into the tail diode} -480 -360 0 0 0.2 0.2 {}
+T {long and degenerated, so
+the two tails match to
+1 % at 3 sigma} -480 250 0 0 0.2 0.2 {}
+T {four copies of R3
+in parallel} 850 385 0 0 0.2 0.2 {}
+T {four copies of R3
+in parallel} 1650 385 0 0 0.2 0.2 {}
+N -520 -330 -520 -380 {}
+N -520 -300 -440 -300 {}
+N -440 -300 -440 -380 {}
+N -520 -380 -440 -380 {}
+N -560 -300 -600 -300 {}
+N -520 -270 -520 200 {}
+N -520 200 -520 270 {}
+N -560 300 -600 300 {}
+N -600 300 -600 200 {}
+N -600 200 -520 200 {}
+N -600 200 -640 200 {}
+N -520 300 -440 300 {}
+N -440 300 -440 460 {}
+N -520 330 -520 370 {}
+N -520 430 -520 460 {}
+N -520 460 -440 460 {}
+N -540 400 -580 400 {}
+N 800 400 760 400 {}
+N 1600 400 1560 400 {}
+C {devices/lab_pin.sym} -520 -380 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -600 -300 0 0 {name=l20 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} -640 200 0 0 {name=l21 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} -440 460 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -580 400 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 400 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1560 400 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -540 -300 0 0 {name=M2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -540 300 0 0 {name=M18 L=5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -520 400 0 0 {name=R3 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 400 0 0 {name=R4[3:0] W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 400 0 0 {name=R5[3:0] W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
