@@ -6,29 +6,20 @@ S {}
 E {}
 T {bias} -200 -480 0 0 0.3 0.3 {}
 T {input followers and output pair, class-AB diamond} 300 -480 0 0 0.3 0.3 {}
-T {wire loads: block sketched at 70 x 60 um, metal2 0.3 um wide at 81 aF/um
-(sky130A.tech metal2 areacap 17.5 aF/um2 plus two edges of 37.76 aF/um)} 300 -450 0 0 0.2 0.2 {}
-T {gp: M11 and M3 to
-the gate strap of
-M15, 60 um} 660 110 0 0 0.2 0.2 {}
-T {gn: M12 and M4 to
-the gate strap of
-M14, 50 um} 960 20 0 0 0.2 0.2 {}
-T {x: M14 and M15 sources
-to the port, 80 um of
-metal2 2 um wide at
-110 aF/um} 560 -80 0 0 0.2 0.2 {}
+T {deep n-wells tied to vdd; their junctions
+are in kardix_core beside the wire loads} 300 -450 0 0 0.2 0.2 {}
 T {bias diode for the
 10 uA ibp reference} 30 -385 0 0 0.2 0.2 {}
 T {bias diode for the
 10 uA ibn reference} 30 245 0 0 0.2 0.2 {}
 T {0.11 of M14, sets
-the 150 uA idle} 430 -385 0 0 0.2 0.2 {}
+the 150 uA idle, own
+p-well in deep n-well} 430 -400 0 0 0.2 0.2 {}
 T {follower sink,
 2.5x the reference} 430 245 0 0 0.2 0.2 {}
 T {650 uA with gate below
-vdd - 0.15 V, deep n-well
-with its body at x} 850 -390 0 0 0.2 0.2 {}
+vdd - 0.15 V, own p-well
+at x in deep n-well} 850 -390 0 0 0.2 0.2 {}
 T {650 uA with gate above
 vss + 0.15 V, own n-well
 at x} 850 320 0 0 0.2 0.2 {}
@@ -36,7 +27,8 @@ T {follower source,
 2.5x, wide for
 0.15 V headroom} 1230 -385 0 0 0.2 0.2 {}
 T {0.11 of M15, so the
-idle in M15 follows} 1230 245 0 0 0.2 0.2 {}
+idle in M15 follows,
+own n-well at gn} 1230 245 0 0 0.2 0.2 {}
 N -200 -400 20 -400 {}
 N 20 -400 140 -400 {}
 N 140 -400 420 -400 {}
@@ -81,7 +73,6 @@ N 420 200 540 200 {}
 N 540 200 540 400 {}
 N 420 60 520 60 {}
 N 520 60 640 60 {}
-N 520 60 520 90 {}
 N 640 60 640 200 {}
 N 640 200 780 200 {}
 N 820 -230 820 -300 {}
@@ -97,7 +88,6 @@ N 940 200 940 100 {}
 N 940 100 820 100 {}
 N 820 0 700 0 {}
 N 700 0 620 0 {}
-N 700 0 700 20 {}
 N 820 230 820 300 {}
 N 1220 -230 1220 -400 {}
 N 1220 -200 1340 -200 {}
@@ -108,7 +98,6 @@ N 1220 -100 1220 100 {}
 N 1220 100 1220 170 {}
 N 1220 -100 1060 -100 {}
 N 1060 -100 900 -100 {}
-N 1060 -100 1060 -70 {}
 N 900 -100 900 -200 {}
 N 900 -200 860 -200 {}
 N 1220 200 1340 200 {}
@@ -120,12 +109,6 @@ C {devices/iopin.sym} -200 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 400 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 0 0 0 {name=p3 lab=v2}
 C {devices/iopin.sym} 620 0 0 1 {name=p4 lab=x}
-C {devices/capa.sym} 520 120 0 0 {name=Cwgp m=1 value=5f}
-C {devices/lab_pin.sym} 520 150 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1060 -40 0 0 {name=Cwgn m=1 value=4f}
-C {devices/lab_pin.sym} 1060 -10 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 50 0 0 {name=Cwx m=1 value=9f}
-C {devices/lab_pin.sym} 700 80 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/opin.sym} 820 -300 0 0 {name=p5 lab=dp}
 C {devices/opin.sym} 820 300 0 0 {name=p6 lab=dn}
 C {devices/ipin.sym} -200 120 0 0 {name=p7 lab=ibn}
