@@ -6,8 +6,9 @@ S {}
 E {}
 T {bias} -200 -480 0 0 0.3 0.3 {}
 T {input followers and output pair, class-AB diamond} 300 -480 0 0 0.3 0.3 {}
-T {deep n-wells tied to vdd; their junctions
-are in kardix_core beside the wire loads} 300 -450 0 0 0.2 0.2 {}
+T {deep n-wells tied to vdd, their junction diodes
+belong to the level above, where LVS does not
+compare them} 300 -455 0 0 0.2 0.2 {}
 T {bias diode for the
 10 uA ibp reference} 30 -385 0 0 0.2 0.2 {}
 T {bias diode for the
