@@ -284,7 +284,7 @@ proc strips {name x y l n} {
 }
 
 # vertical plan, bottom to top: bias row, channel C1, tails, C2, input quad, C3, p devices,
-# C4, then the load resistors and the compensation capacitor
+# C4, then the load resistors, the compensation capacitor and the bias hold
 
 set c1 {vss ibn vbc v2 sref s3 s4}
 set c2 {vss ta tb tref}
@@ -415,6 +415,14 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 {*}$p
 set x_tab 73.0
 rect m4 [expr {$x_tab - 0.5}] [expr {$y_cap - 2.5}] [expr {$x_tab + 0.5}] [expr {$y_cap + 1.0}]
 
+# bias hold C2 beside it, top plate on ibn, bottom plate on vss
+set x_hold 93.0
+set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]
+box [i $x_hold] [i $y_cap] [i $x_hold] [i $y_cap]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C2 {*}$p
+set x_hold_tab 96.0
+rect m4 [expr {$x_hold_tab - 0.5}] [expr {$y_cap - 2.5}] [expr {$x_hold_tab + 0.5}] [expr {$y_cap + 1.0}]
+
 # trunks
 
 trunk vss 23.0 [list [list rail $y_a_ring] C1 C2 C4]
@@ -424,6 +432,8 @@ trunk vdd [expr {([lindex $heads 0] + [lindex $heads end]) / 2.0}] [list C4 [lis
 trunk net2 64.0 {C3 C4}
 trunk v2 $x_tab [list C1 C3 [list bus [expr {$y_cap - 2.0}]]]
 trunk net5 87.0 [list C3 C4 [list plate [expr {$y_cap + 1.0}]]]
+trunk ibn $x_hold_tab [list C1 [list bus [expr {$y_cap - 2.0}]]]
+trunk vss 121.0 [list C4 [list plate [expr {$y_cap + 1.0}]]]
 
 tracks
 

@@ -78,7 +78,10 @@ N 20 270 20 200 {}
 N -40 200 20 200 {}
 N -40 200 -40 300 {}
 N -40 300 -20 300 {}
-N -200 200 -40 200 {}
+N -200 200 -120 200 {}
+N -120 200 -40 200 {}
+N -120 200 -120 230 {}
+N -120 290 -120 320 {}
 N 20 200 240 200 {}
 N 240 200 240 300 {}
 N 240 300 280 300 {}
@@ -257,3 +260,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} -540 300 0 0 {name=M18 L=5 W=20 nf=1 mult=1 
 C {sky130_fd_pr/res_high_po.sym} -520 400 0 0 {name=R3 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 820 400 0 0 {name=R4[3:0] W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1620 400 0 0 {name=R5[3:0] W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 260 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -120 320 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {1.8 pF holds ibn, so the
+second stage swing does
+not move M13 and M16} -330 240 0 0 0.2 0.2 {}
