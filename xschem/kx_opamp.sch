@@ -265,3 +265,8 @@ C {devices/lab_pin.sym} -120 320 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {1.8 pF holds ibn, so the
 second stage swing does
 not move M13 and M16} -330 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 140 0 0 {name=l27 sig_type=std_logic lab=tail_a}
+C {devices/lab_pin.sym} 1300 190 0 0 {name=l28 sig_type=std_logic lab=tail_b}
+C {devices/lab_pin.sym} 1150 -100 0 0 {name=l29 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2000 -60 0 0 {name=l30 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1700 -240 0 0 {name=l31 sig_type=std_logic lab=nc}
