@@ -324,14 +324,18 @@ foreach name {M1 M16 M13} { wire $name C1 $y_a_ring }
 hwire m1 $y_a_ring [lindex $rings(a) 0 0] [lindex $rings(a) end 1] 0.29
 
 # Tails M3 and M4 and their reference M18 in one row, common centroid about M18 with end
-# dummies. Each piece is a 20 um finger at L = 5 um.
-set centre 78.0
-set x [expr {$centre - (11 * 5.29 + 10 * 1.4) / 2.0}]
+# dummies. Each piece is two 20 um fingers at L = 5 um, a dummy one finger.
+set centre 88.0
+set x [expr {$centre - (2 * 5.29 + 9 * 10.58 + 10 * 1.4) / 2.0}]
 set left [expr {$x - 1.2}]
 set items {}
 foreach role {dummy a b a b r b a b a dummy} k {0 1 2 3 4 5 6 7 8 9 10} {
     set nets [dict get {dummy {} a {d ta g tref s s3} b {d tb g tref s s4} r {d tref g tref s sref}} $role]
-    lappend items [list MT_$k 20 5 1 $nets]
+    if {$role eq "dummy"} {
+        lappend items [list MT_$k 20 5 1 $nets]
+    } else {
+        lappend items [list MT_$k 40 5 2 $nets]
+    }
 }
 set x [place t $x $items 1.4]
 set t_right [expr {$x + 1.2}]
@@ -342,8 +346,10 @@ strap [expr {$t_right - 0.6}] $y_t_ring C1 vss
 
 # Input quad about the same centre: M5 and M6 (inp, vcm) and M7 and M8 (sense, bottom),
 # each as two pieces of two 14 um fingers at L = 4 um, with end dummies. Fingers of 14 um
-# keep every diffusion within 15 um of the ring (LU.2).
-set x [expr {$centre - (10 * 8.58 + 9 * 1.4) / 2.0}]
+# keep every diffusion within 15 um of the ring (LU.2). The quad sits 0.5 um right of the
+# tails' centre, so that its source drops clear the tails' gate drops in C2.
+set shift 0.5
+set x [expr {$centre - (10 * 8.58 + 9 * 1.4) / 2.0 + $shift}]
 set left [expr {$x - 1.2}]
 set items {}
 foreach role {dummy 5 6 7 8 8 7 6 5 dummy} k {0 1 2 3 4 5 6 7 8 9} {
@@ -360,7 +366,7 @@ strap [expr {$left + 0.6}] $y_i_ring C2 vss
 # four of R5 about it, a dummy strip at each end. The far heads are tied to vss.
 set xr 2.0
 set yr [expr {$y_t_ring + 1.6}]
-set lr 60
+set lr 40
 set heads [strips RT $xr $yr $lr 11]
 foreach hx $heads net {vss s3 s4 s3 s4 sref s4 s3 s4 s3 vss} {
     land [list $hx [expr {$yr + 1.08}]] C1 $net
@@ -376,7 +382,7 @@ strap [expr {$xr - 0.6}] $y_t_ring C1 vss
 
 # p devices: vbc diode M17 and its copy M2, cascodes M10 and Mcg, loads M9 and M11 in
 # ABBA, second stage M12
-set x 51.0
+set x 56.0
 set left [expr {$x - 1.2}]
 set x [place p $x {
     {M17 1 4 1 {d vbc g vbc s vdd}}
