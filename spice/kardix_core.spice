@@ -35,14 +35,10 @@ xbno vdd vss dn a gcn ibn_bno ibp_bno kx_boost
 * common-mode loop
 xcm vdd vss out vcm fbg a ibn_cm ibp_cm kx_cmota
 
-* well junctions that extraction leaves out, areas and perimeters from the leaves' layouts: the
-* sense switches' isolated p-wells (pwb) in their deep n-wells (nwb) in kx_rx
-xpw2dn_rx xrx.pwb xrx.nwb sky130_fd_pr__model__parasitic__diode_pw2dn area=5766.4 perim=2616.12
-xps2dn_rx vss xrx.nwb sky130_fd_pr__model__parasitic__diode_ps2dn area=9408 perim=1960
-* kx_abbuf's isolated p-wells of M14 (at x) and M11 (at gp) in deep n-wells tied to vdd
+* well junctions that extraction leaves out: kx_abbuf's isolated p-well of M14 (at x) in its deep
+* n-well tied to vdd, area and perimeter from the layout
 xpw2dn_m14 x vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=296.53 perim=71.40
 xps2dn_m14 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=379.11 perim=80.12
-xpw2dn_m11 xbuf.gp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=136.20 perim=57.18
 xps2dn_m11 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=203.28 perim=65.90
 
 * estimated wire loads between blocks, metal2 at 81 aF/um (0.3 um wide) or 110 aF/um (2 um wide),
