@@ -57,12 +57,13 @@ build/rtl/sar_tb: benches/kardix_spread.sv rtl/kardix_trim.sv model/kardix_drive
 sar-tb: build/rtl/sar_tb
 	vvp -n build/rtl/sar_tb +params=$(PARAMS)
 
-# trim yield over model dies, outside CI; the first dies are run again at a fine step to check
-# the run's step
+# trim yield over model dies at each corner's fitted parameters, outside CI; the first dies are
+# run again at a fine step to check the run's step
 DIES ?= 1000
 SEED ?= 1
 YIELD_STEP_NS ?= 50
 FINE_DIES ?= 10
+YIELD_CORNERS := tt slow fast
 
 build/rtl/trim_yield_tb: benches/kardix_spread.sv rtl/kardix_trim.sv model/kardix_driver.sv benches/kardix_tester.sv benches/trim_yield_tb.sv
 	@mkdir -p build/rtl
@@ -70,12 +71,17 @@ build/rtl/trim_yield_tb: benches/kardix_spread.sv rtl/kardix_trim.sv model/kardi
 
 trim-yield: python build/rtl/trim_yield_tb
 	@mkdir -p build/trim_yield
-	vvp -n build/rtl/trim_yield_tb +params=$(PARAMS) +dies=$(DIES) +seed=$(SEED) \
-	  +step_ns=$(YIELD_STEP_NS) +out=build/trim_yield/dies.txt
-	vvp -n build/rtl/trim_yield_tb +params=$(PARAMS) +dies=$(FINE_DIES) +seed=$(SEED) \
-	  +step_ns=1 +out=build/trim_yield/fine.txt
-	$(PYTHON) tools/trim_yield.py build/trim_yield/dies.txt --fine build/trim_yield/fine.txt \
-	  --command "make trim-yield PARAMS=$(PARAMS) DIES=$(DIES) SEED=$(SEED)" --output doc/trim_yield.rst
+	@for corner in $(YIELD_CORNERS); do \
+	  params=tests/cases/kardix_$$corner.params; \
+	  vvp -n build/rtl/trim_yield_tb +params=$$params +dies=$(DIES) +seed=$(SEED) \
+	    +step_ns=$(YIELD_STEP_NS) +out=build/trim_yield/$$corner.txt || exit 1; \
+	  vvp -n build/rtl/trim_yield_tb +params=$$params +dies=$(FINE_DIES) +seed=$(SEED) \
+	    +step_ns=1 +out=build/trim_yield/$$corner.fine.txt || exit 1; \
+	  $(PYTHON) tools/trim_yield.py build/trim_yield/$$corner.txt --fine build/trim_yield/$$corner.fine.txt \
+	    --corner $$corner --command "make trim-yield DIES=$(DIES) SEED=$(SEED)" \
+	    --output build/trim_yield/$$corner.rst || exit 1; \
+	done
+	cat $(YIELD_CORNERS:%=build/trim_yield/%.rst) > doc/trim_yield.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,8 @@ KARDIX tap resistance of every trim code, kx_rx with its level shifters and deco
 .include benches/trim_pins.inc
 vinp inps 0 dc {vcmv}
 
-* string fed at x through 10 ohm, 20 mV above vrx, returned through vrx as in the core
+* string fed at x through 10 ohm, 20 mV above vrx, returned through vrx as in the core; the x feed
+* carries the string current alone, since the well bias divider of the switches also returns to vrx
 vxs xs 0 dc {vcmv + 0.02}
 rxs xs x 10
 xrx vdd 0 x vrx sense bottom sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
@@ -35,7 +36,7 @@ cw_v2 v2 0 4f
 
 .control
 set num_threads=1
-save v(sense) v(bottom) i(vrefrx)
+save v(sense) v(bottom) i(vxs)
 
 * R_tap is read at DC, because in AC the open-loop op-amp swings v2 by volts and its gate
 * capacitance then draws current from the taps. Codes are set by the trim sources alone, since a
@@ -57,7 +58,7 @@ foreach celsius MODEL_TEMPS
     alter vtr4 dc = $&level4
     alter vtr5 dc = $&level5
     op
-    let rtap = (v(sense) - v(bottom))/i(vrefrx)
+    let rtap = (v(sense) - v(bottom))/(-i(vxs))
     echo "rtap_ohm $celsius $k $&rtap"
     destroy $curplot
   end
