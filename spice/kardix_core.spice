@@ -35,9 +35,8 @@ xbno vdd vss dn a gcn ibn_bno ibp_bno kx_boost
 * common-mode loop
 xcm vdd vss out vcm fbg a ibn_cm ibp_cm kx_cmota
 
-* well junctions that extraction leaves out: kx_abbuf's isolated p-well of M14 (at x) in its deep
-* n-well tied to vdd, area and perimeter from the layout
-xpw2dn_m14 x vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=296.53 perim=71.40
+* well junctions that extraction leaves out: the deep n-wells of kx_abbuf's M14 and M11, tied to
+* vdd, to the substrate, areas and perimeters from the layout
 xps2dn_m14 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=379.11 perim=80.12
 xps2dn_m11 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=203.28 perim=65.90
 
