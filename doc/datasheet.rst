@@ -96,10 +96,9 @@ Electrical characteristics
 The figures below come from ``signoff run signoff/kardix.toml`` in the CI run named under
 "Runs" at the end of this page. Minimum and maximum are taken over the three sign-off corners and
 typical is the tt corner: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors and capacitors high)
-and fast (ff, 3.6 V, 85 C, resistors and capacitors low). In the source column, "extracted core"
-means that the four drawn cells (kx_mirror_p, kx_mirror_n, kx_boost, kx_cmota) are simulated from
-their extracted layouts, capacitance only, and the other leaves from their schematics with
-junction areas and estimated wire loads. The specification's limit is given beside each figure.
+and fast (ff, 3.6 V, 85 C, resistors and capacitors low). In the source column, "extracted leaves"
+means that every leaf is simulated from its extracted layout, capacitance only, with the
+estimated wire loads between blocks in kardix_core. The specification's limit is given beside each figure.
 
 ==============================================  ===========  =========  =========  =========  ==========  ===============
 parameter                                       limit        min        typ        max        unit        source
@@ -169,18 +168,23 @@ Cells and area
 ==================  ===========  ================================================================
 cell                area (um2)   note
 ==================  ===========  ================================================================
-kx_mirror_p         6233         drawn, DRC clean, LVS matched
-kx_mirror_n         5108         drawn with M_FB, DRC clean, LVS matched
-kx_boost            5886         drawn, four instances
-kx_cmota            61974        drawn, includes 42 pF of MIM capacitance
+kx_bias             6820         mirror arrays in columns with their cascodes, dummies at the ends
+kx_opamp            19384        tails and their diode in one common-centroid row, inputs above
+kx_abbuf            3626         M14 and M11 in isolated p-wells, M15 and M12 in their own n-wells
+kx_rx               56836        string array with end dummies, eight switch columns in deep n-wells
+kx_lshift           430          six instances
+kx_dec3             2094         two instances
+kx_mirror_p         6233         bottom pair in common centroid
+kx_mirror_n         5108         bottom pair in common centroid, with M_FB
+kx_boost            5886         four instances, MP2 and MP3 interleaved
+kx_cmota            62430        integrator copies in common centroid, 42 pF of MIM capacitance
 kardix_trim         2522         routed core of the OpenROAD flow (die 2945 um2)
 ==================  ===========  ================================================================
 
-kx_bias, kx_opamp, kx_abbuf, kx_rx, kx_lshift and kx_dec3 are not drawn yet. The sketches behind
-their estimated wire loads are 420 x 80 um (kx_bias), 110 x 90 um (kx_opamp), 70 x 60 um
-(kx_abbuf) and 260 x 110 um (kx_rx), so the analog macro is estimated at about 0.18 mm2 before the
-level shifters, decoders and routing between blocks, which have not been sketched. The drawn cells' areas are their layout bounding boxes from the sign-off runs
-of their own configurations.
+Every leaf is drawn, DRC clean and LVS matched in its own configuration, and the areas are the
+layout bounding boxes from those runs. The leaves of one driver add up to 0.191 mm2 (six level
+shifters, two decoders and four boosters counted), before the routing between blocks. The macro
+itself is not drawn yet.
 
 Trim
 ----

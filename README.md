@@ -69,22 +69,31 @@ their own configurations (DRC clean, LVS matched, one row each):
 
 | cell | area (um2) | row | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
+| kx_bias | 6820 | mirror reference current against 10 uA, worse of the two (%) | 2.43 | 2.06 | 2.83 | -22 to +43 |
+| kx_opamp | 19384 | DDA gain error, 3 sigma of 30 dies (%) | -0.54 / +0.51 | -0.55 / +0.57 | -0.52 / +0.47 | +/-1 |
+| kx_abbuf | 3626 | quiescent current of the weaker side (uA) | 151.1 | 139.6 | 165.7 | at least 125 |
+| kx_rx | 56836 | trim range about code 32, smaller of the two sides (%) | 24.51 | 24.51 | 24.50 | at least 16.3 |
+| kx_lshift | 430 | output level error from the rails (mV) | 0.00001 | 0.00001 | 0.001 | at most 100 |
+| kx_dec3 | 2094 | one-hot output level error from the rails (mV) | 0.00001 | 0.00001 | 0.0005 | at most 60 |
 | kx_mirror_p | 6233 | copy error at 650 uA (uA) | 0.36 | 0.05 | 1.30 | +/-6 |
 | kx_mirror_n | 5108 | copy error at 650 uA (uA) | -0.59 | -0.60 | -0.66 | +/-6 |
 | kx_boost | 5886 | DC gain into the cascode gate (dB) | 50.0 | 50.0 | 48.5 | at least 33 |
-| kx_cmota | 61974 | proportional transconductance at 100 Hz (uS) | 79.7 | 85.4 | 71.5 | 63 to 188 |
+| kx_cmota | 62430 | proportional transconductance at 100 Hz (uS) | 79.7 | 85.4 | 71.5 | 63 to 188 |
 
-The cell figures are from the same CI run (`signoff run signoff/CELL.toml`, extracted layouts,
-each ending in SIGNOFF PASS). Each block's shortest bench was also run at the crossings of the operating ranges
-outside CI (`make crossings`, doc/crossings.rst).
+The cell figures are from `signoff run signoff/CELL.toml` on commit cbeb0d9 (extracted layouts,
+each ending in SIGNOFF PASS). `make crossings` has not been run on the driver with every leaf
+drawn; doc/crossings.rst gives the crossings of the core with four cells drawn.
 
 ![load current at tt](doc/img/sine_tt.png)
 
 The plot is the load current of the sine bench at tt, 10 ms after the supplies ramp up, from the
 schematic. `make sine` writes it with `tools/plot_sine.py` (run on commit 51d3c88).
 
-Layouts of the drawn cells (`tools/plot_layout.py` from the GDS that `make layout` writes):
+Layouts of the ten leaves (`tools/plot_layout.py` from the GDS that `make layout` writes):
 
+![kx_bias](doc/img/kx_bias_layout.png) ![kx_opamp](doc/img/kx_opamp_layout.png)
+![kx_abbuf](doc/img/kx_abbuf_layout.png) ![kx_rx](doc/img/kx_rx_layout.png)
+![kx_lshift](doc/img/kx_lshift_layout.png) ![kx_dec3](doc/img/kx_dec3_layout.png)
 ![kx_mirror_p](doc/img/kx_mirror_p_layout.png) ![kx_mirror_n](doc/img/kx_mirror_n_layout.png)
 ![kx_boost](doc/img/kx_boost_layout.png) ![kx_cmota](doc/img/kx_cmota_layout.png)
 
@@ -118,21 +127,22 @@ power-up at the typical corner, printing the load current amplitude and writing
 
 `make datasheet` runs the datasheet's own benches and draws its curves, `make model-thd` runs the
 model bench at the three corners and the model's THD sweep (`doc/model_thd.rst`), `make
-trim-yield` trims 1000 model dies (`doc/trim_yield.rst`), `make sar-tb` runs the trim logic's
+trim-yield` trims 1000 model dies at each corner's parameters (`doc/trim_yield.rst`), `make sar-tb` runs the trim logic's
 testbench and `make flow` takes kardix_trim through the OpenROAD flow.
 
-`make check` builds everything from source (netlists from the schematics, the four drawn cells
+`make check` builds everything from source (netlists from the schematics, the ten leaves
 from their Magic scripts, the trim logic), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`. `make crossings` runs each block's shortest bench at the crossings
-of the operating ranges outside CI and writes `doc/crossings.rst`. The plots need matplotlib
-(`pip install matplotlib`) and the layout pictures the klayout module (`$PYTHON_EXE
+of the operating ranges outside CI and writes `doc/crossings.rst`. The Python modules that the tools
+and plots import are listed in `requirements.txt` and installed by `make` itself, and the layout
+pictures need the klayout module (`$PYTHON_EXE
 tools/plot_layout.py build/layout/CELL.gds doc/img/CELL_layout.png`).
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus bridge for d_cosim, xschem, Magic,
 netgen and KLayout for the drawn cells, Icarus Verilog, Yosys with read_slang and the
-OpenROAD flow scripts under `$FLOW_HOME` (sky130hd) for kardix_trim, Python 3 with pytest, the SKY130 kit
+OpenROAD flow scripts under `$FLOW_HOME` (sky130hd) for kardix_trim, Python 3 with pip (numpy, matplotlib and pytest come from `requirements.txt`), the SKY130 kit
 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the
 locked limits and checks DRC, LVS and extraction of the drawn cells (`signoff help`). Only a run
 that ends in SIGNOFF PASS is signed off. Rows and parts not met yet are listed in
@@ -144,7 +154,7 @@ that ends in SIGNOFF PASS is signed off. Rows and parts not met yet are listed i
 |---|---|
 | `xschem/` | leaf cells as hand-drawn xschem schematics with their symbols |
 | `spice/` | `kardix_core.spice`, the level above the leaves, with the estimated wire loads between blocks |
-| `layout/` | one Magic Tcl script per drawn cell (kx_mirror_p, kx_mirror_n, kx_boost, kx_cmota), run by `make layout` into `build/layout/` |
+| `layout/` | one Magic Tcl script per leaf (kx_tg and kx_and2 are drawn inside kx_rx's), run by `make layout` into `build/layout/` |
 | `rtl/` | `kardix_trim.sv`, the SAR trim controller |
 | `model/` | `kardix_driver.sv`, the real-number model, and its testbench for the model bench |
 | `flow/` | the OpenROAD flow configuration, constraints and per-corner report of kardix_trim |
