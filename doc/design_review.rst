@@ -122,8 +122,9 @@ S-17   kx_boost's fold sources MP2 and MP3 sat    serious   MP2 and MP3 interlea
        50 um apart, and kx_cmota's integrator               dummies; the integrator copies in two-row      boost_gain and cm_gm_p unchanged);
        copies sat in a plain row (R2-4)                     common centroid                                untrimmed_offset over 30 dies
 S-18   The model took the X current as (inp -     serious   (inp - vcm) / R_tap; make trim-yield runs at   tests/test_model_fit.py with vrx 10 mV from vcm
-       vrx) / R_tap, and the trim yield ran on              the tt, slow and fast parameters               in both signs; doc/trim_yield.rst
-       the tt parameters only (R2-5)
+       vrx) / R_tap, and the trim yield ran on              the tt, slow and fast parameters               in both signs; the yield at the slow and fast
+       the tt parameters only (R2-5)                                                                       parameters is not run yet (pending row
+                                                                                                           trim_yield_corners)
 S-19   startup and startup_mismatch judged out    serious   After settling, inp steps by 80 mV; R_tap is   startup and startup_mismatch; the planted fault
        against vcm only, which the common-mode              read from the tap voltage and the X current    rx_string_open.patch (string wired to a stray
        loop sets with the X path dead (R2-6)                of that step, and the load must take 80 mV /   net), caught by startup
@@ -143,4 +144,4 @@ S-21   CI took 36 to 38 minutes; sar_trim took    minor     The code sweep start
 S-22   startup_mismatch's slowest die took 9.18   minor     Not attempted in this round; the slowest die   startup_mismatch over 30 dies at each corner;
        ms against 10 at fast, the thinnest                  and its cause were not looked into             the pending row startup_margin
        margin of the driver
-=====  =========================================  ========  =============================================  ===============================================
+=====  ===============================================
