@@ -22,7 +22,7 @@ module sar_trim_tester (
   // cycle 30 is the negative peak at 15 us
   localparam int FirstStep = 3 * Period / 2;
   // the controller applies a decision three clocks after the strobe edge; strobing that early
-  // lands each code change on a current peak, where the blocking capacitor takes no step
+  // lands each code change near a negative current peak, where the blocking capacitor takes no step
   localparam int Lead = 3;
 
   logic       rst_n = 1'b0;

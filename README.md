@@ -36,6 +36,25 @@ areas and estimated wire loads; the table marks this "extracted core". The corne
 (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 85 C,
 resistors and capacitors low). The worst value over the corners is given, with its corner.
 
+The table below is from the CI run of 9c12c75, with four cells drawn. The clean-clone run of
+9ae0fdc has every leaf but kx_rx extracted (kx_rx is drawn but simulated in the driver from its
+schematic, see signoff/pending). Its figures, worst over the corners:
+
+| figure | value |
+|---|---|
+| trimmed error at 27 C / at 0 and 85 C | +0.52 % / -2.77 % |
+| THD at 1 MHz | 0.148 % (slow) |
+| output impedance at 1 MHz | 142 kohm (fast) |
+| transconductance bandwidth | 15.2 MHz (fast) |
+| main / CM / PMOS / NMOS booster margins | 65.6 / 50.9 / 60.9 deg and the NMOS booster row met |
+| compliance THD / supply current | 0.158 % / 1.69 mA |
+| sine at tt / over corners | 497.95 uA / 443.8 to 565.0 uA |
+| start-up / slowest of 90 mismatch dies | 5.52 ms / 9.63 ms |
+| THD at 1 MHz over 30 dies at tt | 1.054 % on one die, missed and pending |
+| SAR code error / model at 1 MHz | 1 code / -0.28 % |
+
+The earlier table:
+
 | row | limit | worst | corner | tt | slow | fast | source |
 |---|---|---|---|---|---|---|---|
 | trimmed amplitude error at 27 C, vdd 3.0 to 3.6 V (%) | +/-3 | +0.52 | fast, 3.6 V | +0.39 | +0.42 | +0.52 | extracted core |
