@@ -46,7 +46,7 @@ schematic, see signoff/pending). Its figures, worst over the corners:
 | THD at 1 MHz | 0.148 % (slow) |
 | output impedance at 1 MHz | 142 kohm (fast) |
 | transconductance bandwidth | 15.2 MHz (fast) |
-| main / CM / PMOS / NMOS booster margins | 65.6 / 50.9 / 60.9 deg and the NMOS booster row met |
+| main / CM / PMOS / NMOS booster margins | 65.6 / 50.9 / 60.9 / 63.0 deg |
 | compliance THD / supply current | 0.158 % / 1.69 mA |
 | sine at tt / over corners | 497.95 uA / 443.8 to 565.0 uA |
 | start-up / slowest of 90 mismatch dies | 5.52 ms / 9.63 ms |
