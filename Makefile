@@ -96,6 +96,14 @@ sine: all
 clean:
 	rm -rf build
 
+# the kit's isolated p-well junction without its series resistance, for the core
+KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
+all: build/spice/kx_junctions.spice
+
+build/spice/kx_junctions.spice: $(KIT_DIODES) tools/kit_junction.py
+	@mkdir -p build/spice
+	$(PYTHON) tools/kit_junction.py $(KIT_DIODES) $@
+
 # stability benches open one loop of the core: copies with the cut nets as ports
 CUTS := build/spice/kardix_core_cut_main.spice build/spice/kardix_core_cut_cm.spice build/spice/kardix_core_cut_boost.spice
 all: $(CUTS)
@@ -124,8 +132,8 @@ check: all
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the table goes to doc/
-CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
-CROSSING_BENCHES := stab_main stab_cm stab_boost zout gmbw thd1m startup
+CROSSINGS := tt_cold_low ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
+CROSSING_BENCHES := stab_main stab_cm stab_boost zout gmbw thd1m startup restart
 
 crossings: all
 	@mkdir -p build/crossings

@@ -1,4 +1,4 @@
-KARDIX compliance, 500 uA peak into 1.2 kohm, worst THD of 10 kHz, 100 kHz and 1 MHz
+KARDIX compliance, 80 mV peak at code 32 into 1.2 kohm, worst THD of 10 kHz, 100 kHz and 1 MHz
 .param pwr0=1 code=32 rload=1.2k vpk=0.08 fsig=10k
 .include benches/fixture.inc
 .include benches/trim_pins.inc

@@ -1,4 +1,4 @@
-KARDIX harmonics at 500 uA peak, 200 kHz, for the model fit
+KARDIX harmonics at 80 mV peak, code 32, 200 kHz, for the model fit
 .param fsig=200k periods=6
 .include benches/thd.inc
 .end

@@ -1,4 +1,4 @@
-KARDIX harmonics at 500 uA peak, 5 MHz, for the model fit
+KARDIX harmonics at 80 mV peak, code 32, 5 MHz, for the model fit
 .param fsig=5meg periods=20
 .include benches/thd.inc
 .end

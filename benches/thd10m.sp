@@ -1,4 +1,4 @@
-KARDIX THD at 500 uA peak, 10 MHz
+KARDIX THD at 10 MHz, 80 mV peak at code 32, 500 ohm
 .param fsig=10meg periods=12
 .include benches/thd.inc
 .end

@@ -4,9 +4,11 @@ Design review
 The plan of the driver was reviewed before design by reviewers who had no part in it, working
 concrete cases by hand. A second review of the plan found four more cases, and a review of the
 first whole circuit found nine more (S-5 to S-13). A review of the drawn core found eight more
-and one of the power-down plan's findings (S-14 to S-22). The table keeps each
-finding, what was done about it and the run that covers it. The benches named are in
-``benches/`` and run in ``signoff run signoff/kardix.toml``. Results from S-14 on are from the extracted leaves unless a row says otherwise.
+and one of the power-down plan's findings (S-14 to S-22). S-23 came from the start-up of the core
+with M14's p-well junction simulated. The table keeps each finding, what was done about it and
+the run that covers it. The benches named are in ``benches/`` and run in ``signoff run
+signoff/kardix.toml``. Results from S-14 on are from the extracted leaves unless a row says
+otherwise.
 
 =====  =========================================  ========  =============================================  ===============================================
 id     failing case                               severity  fix                                            covered by
@@ -111,13 +113,14 @@ S-15   The DDA's gain is gm_a / gm_b, and the     serious   Both tails are 4x co
        V(bottom) - V(vcm) (PD-2)                            on ibn keeps the main loop margin
 S-16   The NMOS halves of the sense switches and  serious   Switch p-wells at pwb = 7/8 vrx and n-wells    kx_rx and kx_abbuf LVS; the pending rows
        kx_abbuf's M11 and M14 need isolated                 and deep n-wells at nwb = vrx + (vdd - vrx) /  well_junctions_internal and
-       p-wells that no schematic showed, and the            7 from a divider in kx_rx, every junction      x_junction_operating_point
+       p-wells that no schematic showed, and the            7 from a divider in kx_rx, every junction      startup and restart with M14's p-well
        switch junctions were forward-biased at              reverse-biased from 1.47 to 1.73 V (ff 85 C,
        the low and high taps (R2-3)                         per half: NMOS 1.6 to 2.3 pA, PMOS 0.39 to
                                                             0.91 pA). M11 and M14 drawn in isolated
-                                                            p-wells. Only the deep n-well to substrate
-                                                            junctions of kx_abbuf are simulated in the
-                                                            core, see pending
+                                                            p-wells. M14's p-well and the deep n-wells
+                                                            of kx_abbuf are simulated in the core, M11's
+                                                            p-well and kx_rx's wells are not yet, see
+                                                            pending
 S-17   kx_boost's fold sources MP2 and MP3 sat    serious   MP2 and MP3 interleaved ABBA with end          kx_boost.toml and kx_cmota.toml (DRC, LVS,
        50 um apart, and kx_cmota's integrator               dummies; the integrator copies in two-row      boost_gain and cm_gm_p unchanged);
        copies sat in a plain row (R2-4)                     common centroid                                untrimmed_offset over 30 dies
@@ -144,4 +147,7 @@ S-21   CI took 36 to 38 minutes; sar_trim took    minor     The code sweep start
 S-22   startup_mismatch's slowest die took 9.18   minor     Not attempted in this round; the slowest die   startup_mismatch over 30 dies at each corner;
        ms against 10 at fast, the thinnest                  and its cause were not looked into             the pending row startup_margin
        margin of the driver
-=====  ===============================================
+S-23   With M14's p-well junction in the core,    serious   The kit junction's 3 pohm series resistance    startup, startup_cold_low, restart_settle,
+       start-up at slow stuck at out 2.86 V                 left x 345 uA short of Kirchhoff's law; the    restart_sine
+                                                            junctions are simulated without it
+=====  =========================================  ========  =============================================  ===============================================

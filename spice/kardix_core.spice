@@ -35,10 +35,13 @@ xbno vdd vss dn a gcn ibn_bno ibp_bno kx_boost
 * common-mode loop
 xcm vdd vss out vcm fbg a ibn_cm ibp_cm kx_cmota
 
-* well junctions that extraction leaves out: the deep n-wells of kx_abbuf's M14 and M11, tied to
-* vdd, to the substrate, areas and perimeters from the layout
-xps2dn_m14 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=379.11 perim=80.12
-xps2dn_m11 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=203.28 perim=65.90
+* well junctions that extraction leaves out, areas and perimeters from the layout: kx_abbuf's
+* isolated p-well of M14 (at x) in its deep n-well tied to vdd, and the deep n-wells of M14 and M11
+* to the substrate. kx_pw2dn and kx_ps2dn are the kit's junctions without their series resistance
+* (tools/kit_junction.py), which ngspice makes a few picoohms at these areas
+xpw2dn_m14 x vdd kx_pw2dn area=296.53 perim=71.40
+xps2dn_m14 vss vdd kx_ps2dn area=379.11 perim=80.12
+xps2dn_m11 vss vdd kx_ps2dn area=203.28 perim=65.90
 
 * estimated wire loads between blocks, metal2 at 81 aF/um (0.3 um wide) or 110 aF/um (2 um wide),
 * from a floorplan with kx_bias along the bottom (420 um), the x path on the left and the mirrors,

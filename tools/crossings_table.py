@@ -12,6 +12,7 @@ FIGURES = {
     "gmbw": ["f3db_mhz"],
     "thd1m": ["thd_pct"],
     "startup": ["t_settle_ms"],
+    "restart": ["t_settle_ms", "amp_ua"],
 }
 LIMITS = {
     "pm_deg": "main at least 55, common-mode at least 45",
@@ -22,6 +23,7 @@ LIMITS = {
     "f3db_mhz": "at least 5",
     "thd_pct": "at most 1",
     "t_settle_ms": "at most 10",
+    "amp_ua": "375 to 625",
 }
 
 
@@ -67,7 +69,8 @@ def main(argv):
     print()
     print("Written by ``make crossings`` (tools/crossings_table.py) from ``signoff sim`` runs of")
     print("crossings/kardix_crossings.toml, on the schematic with the drawn cells extracted. Corners:")
-    print("ss_hot_low (ss, 3.0 V, 85 C), ff_hot_low (ff, 3.0 V, 85 C), ff_cold_high (ff, 3.6 V, 0 C),")
+    print("tt_cold_low (tt, 3.0 V, 0 C), ss_hot_low (ss, 3.0 V, 85 C), ff_hot_low (ff, 3.0 V, 85 C),")
+    print("ff_cold_high (ff, 3.6 V, 0 C),")
     print("ss_passives_low (ss, 3.0 V, 0 C, resistors and capacitors low) and ff_passives_high (ff, 3.6 V,")
     print("85 C, resistors and capacitors high). A cell that reads 'no figure' is a run that gave none,")
     print("and its log is in build/crossings.")

@@ -150,7 +150,8 @@ trim-yield` trims 1000 model dies at each corner's parameters (`doc/trim_yield.r
 testbench and `make flow` takes kardix_trim through the OpenROAD flow.
 
 `make check` builds everything from source (netlists from the schematics, the ten leaves
-from their Magic scripts, the trim logic), runs the unit tests and then `signoff run` on every
+from their Magic scripts, the trim logic, the kit's deep n-well junctions without their series
+resistance from the kit's model file), runs the unit tests and then `signoff run` on every
 configuration in `signoff/`. `make crossings` runs each block's shortest bench at the crossings
 of the operating ranges outside CI and writes `doc/crossings.rst`. The Python modules that the tools
 and plots import are listed in `requirements.txt` and installed by `make` itself, and the layout
@@ -178,7 +179,7 @@ that ends in SIGNOFF PASS is signed off. Rows and parts not met yet are listed i
 | `model/` | `kardix_driver.sv`, the real-number model, and its testbench for the model bench |
 | `flow/` | the OpenROAD flow configuration, constraints and per-corner report of kardix_trim |
 | `benches/` | ngspice decks, one per figure of the specification, the model's block benches, the datasheet benches, the drawn cells' own benches, and the SAR tester and testbenches in SystemVerilog |
-| `tools/` | the project's own measurements (loop gain, trim code, model fit, flow reports, trim yield), the plots and the crossings table |
+| `tools/` | the project's own measurements (loop gain, trim code, model fit, flow reports, trim yield), the plots, the crossings table and the generator of the kit's deep n-well junctions without their series resistance |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` outside CI |
 | `tests/` | unit tests; `tests/cases/` holds the known-answer decks and `tests/faults/` the planted faults |
