@@ -307,25 +307,26 @@ Isolated wells reached by name from the core
    simulated. The others need the wells brought out as ports.
 
 Start-up stuck once M14's p-well junction was simulated
-   With the kit's pw2dn junction of M14's p-well (296.5 um2, x to vdd) in the core, the start-up
-   at slow ended with out at 2.86 V and fbg at the rail, with v2 at 1.480 V against 1.413 V in a
-   normal start. A run of the same deck with every device current saved showed the buffer
-   driving 350.6 uA into x while the string, the junction and the wire load took 5.1 uA between
-   them, so the converged solution broke Kirchhoff's current law at x by 345 uA. The kit gives
-   the junction rs = 900e-12 ohm, which ngspice divides by the area in um2 to 3 pohm, a
-   conductance of 3.3e11 S between x and the diode's inner node. The solver's tolerances cannot
-   resolve the current through it, so x carries a false current of hundreds of microamperes whose
-   size and sign follow the trajectory. Out held at 0.17 V at slow and at 2.63 V at tt, 3.0 V,
-   0 C are the same effect with other false currents. The same deck with a copy of the model at
-   rs = 0 started normally, and the KLU solver kept the false current. The junction is
-   reverse-biased by 1.3 to 2.2 V in every state of the driver, so its series resistance has no
-   physical effect there. The core now instances kx_pw2dn and kx_ps2dn, the kit's two deep n-well
-   junctions with rs removed, which tools/kit_junction.py writes from the kit's own model file at
-   build time. These runs were plain ngspice on the slow deck of ``signoff sim
-   signoff/kardix.toml startup``, with ``.options savecurrents`` for the currents.
+   With the kit's pw2dn junction of M14's p-well (296.5 um2, x to vdd) in the core, the start-up at
+   slow ended with out at 2.86 V and fbg at the rail, with v2 at 1.480 V against 1.413 V in a
+   normal start. A run of the same deck with every device current saved showed the buffer driving
+   350.6 uA into x while the string, the junction and the wire load took 5.1 uA between them, so
+   the converged solution broke Kirchhoff's current law at x by 345 uA. The kit gives the junction
+   rs = 900e-12 ohm, which ngspice divides by the area in um2 to 3 pohm, a conductance of 3.3e11 S
+   between x and the diode's inner node. The solver's tolerances cannot resolve the current through
+   it, so x carries a false current of hundreds of microamperes whose size and sign follow the
+   trajectory. Earlier runs with out held at 0.17 V at slow and at 2.63 V at tt, 3.0 V, 0 C fit the
+   same effect with other false currents, and were not repeated here. The same deck with a copy of
+   the model at rs = 0 started normally, and the KLU solver kept the false current. The junction is
+   reverse-biased by 1.25 to 2.15 V over the swing of x at 3.0 to 3.6 V, and the deep n-wells by
+   vdd, so the series resistance has no physical effect there. The core now instances kx_pw2dn and
+   kx_ps2dn, the kit's two deep n-well junctions with rs removed, which tools/kit_junction.py
+   writes from the kit's own model file at build time. These runs were plain ngspice on the slow
+   deck of ``signoff sim signoff/kardix.toml startup``, with ``.options savecurrents`` for the
+   currents.
 
    The bench restart starts the driver with out and node a held at 0.1 V and C_block empty, the
-   state of that report, and lets every other node take the operating point that this implies.
+   state of the earlier report, and lets every other node take the operating point that this implies.
    Holding fbg at 1.71 V as well fights the start-up clamp, whose anti-windup then drives ni to
    its lower limit. From that state, without the junction, out took about 12 ms to settle at
    slow and more than 14 ms at ss, 3.0 V, 85 C, because the integrator moves fbg by only about
