@@ -96,60 +96,77 @@ Electrical characteristics
 The figures below come from ``signoff run signoff/kardix.toml`` in the CI run named under
 "Runs" at the end of this page. Minimum and maximum are taken over the three sign-off corners and
 typical is the tt corner: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors and capacitors high)
-and fast (ff, 3.6 V, 85 C, resistors and capacitors low). In the source column, "extracted leaves"
-means that every leaf is simulated from its extracted layout, capacitance only, with the
-estimated wire loads between blocks in kardix_core. The specification's limit is given beside each figure.
+and fast (ff, 3.6 V, 85 C, resistors and capacitors low). In the source column, "extracted
+leaves" means that every leaf but kx_rx is simulated from its extracted layout, capacitance only,
+and kx_rx from its schematic, with the estimated wire loads and the deep n-well junctions of
+kx_abbuf in kardix_core. kx_rx is drawn and passes its own configuration, but its extracted
+netlist would nearly double the driver's device count (signoff/pending). The specification's
+limit is given beside each figure. The THD, compliance and load current rows drive inp with 80 mV
+peak at code 32, which gives 444 uA at slow, 498 uA at tt and 565 uA at fast into 500 ohm, and
+0.53 V peak into 1.2 kohm at slow; none of them was run at exactly 500 uA peak.
 
-==============================================  ===========  =========  =========  =========  ==========  ===============
-parameter                                       limit        min        typ        max        unit        source
-==============================================  ===========  =========  =========  =========  ==========  ===============
-amplitude error after trim, 27 C, 3.0 to 3.6 V  +/-3         +0.35      +0.38      +0.52      %           extracted core
-amplitude error after trim, 0 C and 85 C        +/-5         -2.70      -2.70      +1.70      %           extracted core
-THD, 1 MHz, 500 uA peak, 500 ohm                at most 1    0.092      0.092      0.122      %           extracted core
-output impedance at 1 MHz, worst state          at least 50  142        239        300        kohm        extracted core
-transconductance -3 dB bandwidth                at least 5   18.3       19.2       19.2       MHz         extracted core
-phase margin, main loop                         at least 55  63.4       64.9       65.6       deg         extracted core
-phase margin, common-mode loop                  at least 45  51.0       58.0       69.9       deg         extracted core
-phase margin, PMOS booster loops                at least 45  61.4       62.0       63.9       deg         extracted core
-phase margin, NMOS booster loops                at least 45  63.3       64.0       65.3       deg         extracted core
-compliance THD, 1.2 kohm, slow corner only      at most 1    .          .          0.133      %           extracted core
-supply current, full drive at 1 MHz, tt only    at most 4    .          1.67       .          mA          extracted core
-load current, code 32, 100 kHz, untrimmed       375 to 625   444.0      498.0      565.0      uA peak     extracted core
-untrimmed spread, 30 dies, mean +/- 3 sigma     +/-25        -6.3       .          +6.0       %           extracted core
-start-up to within 30 mV of vcm                 at most 10   3.82       3.82       5.48       ms          extracted core
-start-up, slowest of 30 mismatch dies           at most 10   6.78       6.88       9.18       ms          extracted core
-out against vcm, 30 dies, tt                    +/-50        -9.7       .          +15.2      mV          extracted core
-SAR code against the best of 64 codes           at most 1    0          1          1          codes       extracted core
-model against transistors, amplitude at 1 MHz   +/-2         -0.31      -0.15      -0.13      %           model, extracted core
-THD at 10 MHz (stretch, not met)                at most 1    2.52       3.19       3.19       %           extracted core
-output impedance at 10 MHz (stretch, not met)   at least 20  15.2       26.0       33.5       kohm        extracted core
-==============================================  ===========  =========  =========  =========  ==========  ===============
+=================================================  ===========  =========  =========  =========  ==========  ================
+parameter                                          limit        min        typ        max        unit        source
+=================================================  ===========  =========  =========  =========  ==========  ================
+amplitude error after trim, 27 C, 3.0 to 3.6 V     +/-3         +0.33      +0.37      +0.52      %           extracted leaves
+amplitude error after trim, 0 C and 85 C           +/-5         -2.77      -2.73      +1.70      %           extracted leaves
+THD, 1 MHz, 500 ohm, 80 mV peak at code 32         at most 1    0.106      0.106      0.148      %           extracted leaves
+output impedance at 1 MHz, worst state             at least 50  142        238        299        kohm        extracted leaves
+transconductance -3 dB bandwidth                   at least 5   15.2       15.8       15.8       MHz         extracted leaves
+phase margin, main loop                            at least 55  65.5       66.9       67.1       deg         extracted leaves
+phase margin, common-mode loop                     at least 45  50.9       58.0       69.9       deg         extracted leaves
+phase margin, PMOS booster loops                   at least 45  60.9       61.4       63.2       deg         extracted leaves
+phase margin, NMOS booster loops                   at least 45  63.0       63.8       65.2       deg         extracted leaves
+compliance THD, 1.2 kohm, 80 mV peak at code 32,   at most 1    .          .          0.158      %           extracted leaves
+slow corner only (0.53 V peak)
+supply current, full drive at 1 MHz, tt only       at most 4    .          1.69       .          mA          extracted leaves
+load current, code 32, 100 kHz, untrimmed          375 to 625   443.8      498.0      565.0      uA peak     extracted leaves
+untrimmed spread, 30 dies, mean +/- 3 sigma        +/-25        -3.62      .          +3.87      %           extracted leaves
+start-up to within 30 mV of vcm                    at most 10   3.83       3.83       5.52       ms          extracted leaves
+start-up at tt, 3.0 V, 0 C                         at most 10   .          4.85       .          ms          extracted leaves
+restart from out and node a at 0.1 V, 3.0 V,       at most 10   4.81       4.81       6.73       ms          extracted leaves
+tt and slow at 0 C and 85 C
+load current after that restart, 100 kHz           375 to 625   425.0      503.8      503.8      uA peak     extracted leaves
+start-up, slowest of 30 mismatch dies              at most 10   6.86       9.63       9.63       ms          extracted leaves
+out against vcm, 30 dies, tt                       +/-50        -11.4      .          +8.4       mV          extracted leaves
+bias current at the mirror pins against its twin   at most 1    0.045      0.045      0.052      %           extracted kx_bias
+THD at 1 MHz, 30 dies, tt (not met, pending)       at most 1    0.101      .          1.054      %           extracted leaves
+SAR code against the best of 64 codes              at most 1    0          0          1          codes       extracted leaves
+model against transistors, amplitude at 1 MHz      +/-2         -0.28      -0.09      -0.05      %           model, extracted
+                                                                                                             leaves
+THD at 10 MHz (stretch, not met)                   at most 1    1.86       3.02       3.39       %           extracted leaves
+output impedance at 10 MHz (stretch, not met)      at least 20  15.2       25.9       33.4       kohm        extracted leaves
+=================================================  ===========  =========  =========  =========  ==========  ================
 
 Rows with one corner are set so by the specification (compliance at 3.0 V, slow, 0 C, and supply
 current at tt). The trimmed amplitude is trimmed at 27 C and 3.3 V by the controller's own search
 and then measured at each supply and temperature. The output impedance is the worst of
 quiescence and both peaks of full drive, with a DC servo holding out at vcm. The start-up rows
-ramp every supply from zero in 10 us with the load returned to vss.
+ramp every supply from zero in 10 us with the load returned to vss. The restart rows start the
+driver with out and node a held at 0.1 V and C_block empty, every other node at the operating
+point that this implies, and start the sine at 10 ms. The worst of the 30 dies at 1 MHz (sample 23
+of the fixed seeds) misses 1 % by second harmonic from the copy mismatch of the p and n mirrors,
+and stands in ``signoff/pending``.
 
 Characterisation
 ----------------
 
 These figures are not limits of the specification. They come from the datasheet benches
-(``make datasheet``, which runs ``signoff sim signoff/kardix.toml BENCH`` at each corner), with
-the core extracted.
+(``make datasheet``, which runs ``signoff sim signoff/kardix.toml BENCH`` at each corner) on the
+same circuits as the electrical characteristics, every leaf but kx_rx extracted.
 
 ==================================================  =========  =========  =========  ==========
 parameter                                           slow       tt         fast       unit
 ==================================================  =========  =========  =========  ==========
-load current noise density at 10 kHz                385        435        519        pA/rtHz
-load current noise density at 100 kHz               179        209        263        pA/rtHz
-load current noise density at 1 MHz                 133        161        212        pA/rtHz
-vdd ripple rejection at 10 kHz                      54.5       70.0       72.9       dB
-vdd ripple rejection at 100 kHz                     51.5       54.0       53.6       dB
-vdd ripple rejection at 1 MHz                       34.5       34.0       33.6       dB
-load current per volt of vdd ripple at 1 MHz        104        124        147        uA/V
-supply current at idle, inp at vcm                  1.51       1.53       1.58       mA
-supply current at full drive, 1 MHz                 .          1.67       .          mA
+load current noise density at 10 kHz                384        436        520        pA/rtHz
+load current noise density at 100 kHz               180        210        263        pA/rtHz
+load current noise density at 1 MHz                 135        161        211        pA/rtHz
+vdd ripple rejection at 10 kHz                      66.1       72.0       71.2       dB
+vdd ripple rejection at 100 kHz                     53.1       53.3       53.0       dB
+vdd ripple rejection at 1 MHz                       33.3       33.4       33.0       dB
+load current per volt of vdd ripple at 1 MHz        120        134        158        uA/V
+supply current at idle, inp at vcm                  1.51       1.55       1.61       mA
+supply current at full drive, 1 MHz                 .          1.69       .          mA
 ==================================================  =========  =========  =========  ==========
 
 Noise is the load current noise from ``.noise`` at code 32 into 500 ohm, with the 50 ohm source
@@ -221,8 +238,9 @@ Model
 resistance of each code, one zero and one pole of the transconductance, the shunt output
 impedance, and second and third harmonic terms that grow with amplitude and frequency. The bench
 ``model`` fits its parameters at each corner from block benches in the same run and compares its
-load current amplitude at 1 MHz with the transistors: the model is 0.15 % low at tt, 0.13 % low at
-slow and 0.31 % low at fast (limit +/-2 %). Its THD sweeps from 10 kHz to 10 MHz at 100, 250 and
+load current amplitude at 1 MHz with the transistors: in the CI run of the electrical
+characteristics the model is 0.09 % low at tt, 0.05 % low at slow and 0.28 % low at fast (limit
++/-2 %). Its THD sweeps from 10 kHz to 10 MHz at 100, 250 and
 500 uA peak are in doc/model_thd.rst. The model's THD is an upper estimate up to 1 MHz (1.9 to
 2.6 times the transistor figure there) and reads 15 to 36 % below the transistors at 10 MHz,
 because its second harmonic term grows in proportion to frequency and it carries no fourth or
@@ -233,22 +251,24 @@ pole 18 to 22 MHz), which follows the magnitude to 1 MHz within 0.2 % but not th
 Figures not met
 ---------------
 
-The two stretch rows of the specification are missed. THD at 10 MHz is 2.52 to 3.19 % against
-1 %, because the loop gain of the op-amp and the boosters is too low at 10 MHz to correct the
-buffer and mirror nonlinearity. The output impedance at 10 MHz is 15.2 kohm at the fast corner
-against 20 kohm, at the positive peak of full drive (26.0 and 33.5 kohm worst at tt and slow);
-its cause at the peak has not been analysed. Five budgets of the architecture are not met in
-full, without a row being missed: the sense path pole at the middle codes (116 to 125 MHz against
-150 MHz), the op-amp offset sigma (1.40 mV on a 1.5 mV budget), the booster unity gain (13 to
-18 MHz against 150 MHz), the forward bias of up to 0.13 V on the PMOS halves of the sense switches,
-and the common-mode OTA leakage at ff 85 C, which was estimated and not measured. Each stands in
-``signoff/pending`` with its reason.
+One project row and the two stretch rows of the specification are missed. THD at 1 MHz over 30
+mismatch dies at tt reaches 1.054 % on one die against 1 % (the next is 0.722 %). THD at 10 MHz
+is 1.86 to 3.39 % against 1 %, because the loop gain of the op-amp and the boosters is too low at
+10 MHz to correct the buffer and mirror nonlinearity. The output impedance at 10 MHz is
+15.2 kohm at the fast corner against 20 kohm, at the positive peak of full drive (25.9 and
+33.4 kohm worst at tt and slow); its cause at the peak has not been analysed. Four budgets of the
+architecture are not met in full, without a row being missed: the sense path pole at the middle
+codes (95 to 128 MHz with kx_rx extracted, against 150 MHz), the op-amp offset sigma (1.43 mV on
+a 1.5 mV budget), the booster unity gain (13 to 18 MHz against 150 MHz) and the common-mode OTA
+leakage at ff 85 C, which was estimated and not measured. Each stands in ``signoff/pending`` with
+its reason, beside the parts not built yet.
 
 Curves
 ------
 
-Every curve is at tt with the core extracted, from ``make datasheet`` (``tools/plot_datasheet.py``
-and ``tools/plot_sine.py``), except the THD sweep, which is the model's.
+Every curve is at tt with every leaf but kx_rx extracted, from ``make datasheet``
+(``tools/plot_datasheet.py`` and ``tools/plot_sine.py``), except the THD sweep, which is the
+model's.
 
 .. image:: img/ds_load_current.png
 
@@ -278,6 +298,12 @@ Load current at 100 kHz, code 32, 10 ms after power-up (bench sine).
 Layout
 ------
 
+.. image:: img/kx_bias_layout.png
+.. image:: img/kx_opamp_layout.png
+.. image:: img/kx_abbuf_layout.png
+.. image:: img/kx_rx_layout.png
+.. image:: img/kx_lshift_layout.png
+.. image:: img/kx_dec3_layout.png
 .. image:: img/kx_mirror_p_layout.png
 .. image:: img/kx_mirror_n_layout.png
 .. image:: img/kx_boost_layout.png
@@ -291,16 +317,15 @@ Runs
 ==============================================  ================================================================
 figures                                         run
 ==============================================  ================================================================
-electrical characteristics of the locked rows   CI run of ``make check`` on a fresh clone of commit 9c12c75
-                                                (``signoff run signoff/kardix.toml``); the circuits, layouts and
-                                                the benches of these rows are unchanged since, apart from data
-                                                files that gmbw, zout and startup now write for the curves
-model row, fitted parameters, model THD         ``make model-thd`` (``signoff sim signoff/kardix.toml model``
+electrical characteristics                      CI run of ``make check`` on a fresh clone of commit b489a35
+                                                (``signoff run signoff/kardix.toml``, 2026-12-24), every leaf but
+                                                kx_rx extracted, with M14's p-well junction in the core
+fitted parameters and model THD sweep           ``make model-thd`` (``signoff sim signoff/kardix.toml model``
                                                 at tt, slow and fast, then ``tools/model_thd.py``)
 sar_tb and trim yield                           ``make sar-tb`` and ``make trim-yield`` on
                                                 tests/cases/kardix_tt.params (the model bench's tt parameters)
 kardix_trim area and slack                      ``signoff sim signoff/kardix.toml flow`` (``tools/flow.py``)
-characterisation and curves                     ``make datasheet`` (``signoff sim`` of noise, psrr, idle at each
-                                                corner, and of gmbw, zout, startup, codes and sine at tt)
-cell areas                                      ``signoff run signoff/CELL.toml`` of each drawn cell in the CI run
+characterisation and curves                     ``make datasheet`` on commit b489a35 (``signoff sim`` of noise, psrr,
+                                                idle at each corner, and of gmbw, zout, startup, codes and sine at tt)
+cell areas                                      ``signoff run signoff/CELL.toml`` of each drawn cell in the same CI run
 ==============================================  ================================================================

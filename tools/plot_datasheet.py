@@ -2,8 +2,8 @@
 """Draw the datasheet's curves from the tt runs of `make datasheet`.
 
 Reads the wrdata files and logs that the benches gmbw, zout, codes and startup leave in their
-signoff sim folders and writes small PNG plots. Every curve is from the schematic leaves with
-the four drawn cells extracted, at the tt corner.
+signoff sim folders and writes small PNG plots. Every curve is at the tt corner, with every
+leaf but kx_rx extracted as in signoff/kardix.toml.
 """
 import argparse
 import os
@@ -16,7 +16,7 @@ import numpy
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-LABEL = "tt, core extracted"
+LABEL = "tt, leaves extracted"
 INPUT_PEAK_V = 0.08
 
 

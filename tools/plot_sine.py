@@ -24,7 +24,7 @@ def main():
     parser.add_argument("run_folder")
     parser.add_argument("png")
     parser.add_argument("--rload", type=float, default=500.0)
-    parser.add_argument("--label", default="schematic, tt corner")
+    parser.add_argument("--label", default="tt corner, leaves extracted")
     args = parser.parse_args()
     times, volts = read_load(os.path.join(args.run_folder, "sine_load.txt"))
     start = times[-1] - 30e-6

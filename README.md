@@ -28,62 +28,59 @@ output at vcm through M_FB. A 6-bit successive-approximation controller sets R_X
 
 ## Results
 
-Every figure below comes from the CI run of `make check` on a fresh clone of commit 9c12c75
-(`signoff run signoff/kardix.toml`, 2026-12-23), which ended in SIGNOFF OPEN. The four drawn
-cells of the core (kx_mirror_p, kx_mirror_n, kx_boost, kx_cmota) are simulated from their
-extracted layouts (capacitance only), and the other leaves from their schematics with junction
-areas and estimated wire loads; the table marks this "extracted core". The corners are tt
-(3.3 V, 27 C), slow (ss, 3.0 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 85 C,
-resistors and capacitors low). The worst value over the corners is given, with its corner.
+Every figure below comes from the CI run of `make check` on a fresh clone of commit b489a35
+(`signoff run signoff/kardix.toml`, 2026-12-24), which ended in SIGNOFF OPEN with one project
+row missed and listed in `signoff/pending`. Every leaf but kx_rx is simulated from its extracted
+layout (capacitance only). kx_rx is drawn and passes its own configuration but is simulated in
+the driver from its schematic (see `signoff/pending`). The wire loads between blocks are
+estimated, and the deep n-well junctions of kx_abbuf, M14's p-well at x among them, are in
+kardix_core. The table marks this "extracted leaves". The corners are tt (3.3 V, 27 C), slow
+(ss, 3.0 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 85 C, resistors and
+capacitors low). The worst value over the corners is given, with its corner.
 
-The table below is from the CI run of 9c12c75, with four cells drawn. The clean-clone run of
-9ae0fdc has every leaf but kx_rx extracted (kx_rx is drawn but simulated in the driver from its
-schematic, see signoff/pending). Its figures, worst over the corners:
-
-| figure | value |
-|---|---|
-| trimmed error at 27 C / at 0 and 85 C | +0.52 % / -2.77 % |
-| THD at 1 MHz | 0.148 % (slow) |
-| output impedance at 1 MHz | 142 kohm (fast) |
-| transconductance bandwidth | 15.2 MHz (fast) |
-| main / CM / PMOS / NMOS booster margins | 65.6 / 50.9 / 60.9 / 63.0 deg |
-| compliance THD / supply current | 0.158 % / 1.69 mA |
-| sine at tt / over corners | 497.95 uA / 443.8 to 565.0 uA |
-| start-up / slowest of 90 mismatch dies | 5.52 ms / 9.63 ms |
-| THD at 1 MHz over 30 dies at tt | 1.054 % on one die, missed and pending |
-| SAR code error / model at 1 MHz | 1 code / -0.28 % |
-
-The earlier table:
+The THD, compliance and load current rows drive inp with 80 mV peak at code 32. That gives
+443.8 uA at slow, 498.0 uA at tt and 565.0 uA at fast into 500 ohm, and 0.53 V peak into
+1.2 kohm at slow, so none of them was run at exactly 500 uA peak or 0.6 V peak.
 
 | row | limit | worst | corner | tt | slow | fast | source |
 |---|---|---|---|---|---|---|---|
-| trimmed amplitude error at 27 C, vdd 3.0 to 3.6 V (%) | +/-3 | +0.52 | fast, 3.6 V | +0.39 | +0.42 | +0.52 | extracted core |
-| trimmed amplitude error at 0 C and 85 C (%) | +/-5 | -2.70 | tt, 85 C, 3.0 V | -2.70 | -2.66 | -2.54 | extracted core |
-| THD at 1 MHz, 500 uA peak, 500 ohm (%) | at most 1 | 0.122 | fast | 0.092 | 0.119 | 0.122 | extracted core |
-| output impedance at 1 MHz, worst of quiescence and both peaks (kohm) | at least 50 | 142 | fast | 239 | 300 | 142 | extracted core |
-| transconductance -3 dB bandwidth, codes 0, 32, 63 (MHz) | at least 5 | 18.3 | fast | 19.2 | 18.8 | 18.3 | extracted core |
-| main loop phase margin, codes 0, 32, 63, both peaks (deg) | at least 55 | 63.4 | slow | 64.9 | 63.4 | 65.6 | extracted core |
-| common-mode loop phase margin, 500 ohm and 1.2 kohm (deg) | at least 45 | 51.0 | slow | 58.0 | 51.0 | 69.9 | extracted core |
-| PMOS booster loops, least phase margin (deg) | at least 45 | 61.4 | fast | 62.0 | 63.9 | 61.4 | extracted core |
-| NMOS booster loops, least phase margin (deg) | at least 45 | 63.3 | fast | 64.0 | 65.3 | 63.3 | extracted core |
-| compliance THD, 1.2 kohm, worst of 10 kHz, 100 kHz, 1 MHz (%) | at most 1 | 0.133 | slow | | 0.133 | | extracted core |
-| supply current at full drive, 1 MHz (mA) | at most 4 | 1.67 | tt | 1.67 | | | extracted core |
-| sine from power-up, code 32, 100 kHz (uA) | 485 to 515 at tt | 498.0 | tt | 498.0 | | | extracted core |
-| the same at every corner (uA) | 375 to 625 | 565.0 | fast | 498.0 | 444.0 | 565.0 | extracted core |
-| untrimmed spread, 30 mismatch dies, mean +/- 3 sigma (%) | +/-25 | -6.3 | tt | -6.3 to +6.0 | | | extracted core |
-| start-up to within 30 mV of vcm (ms) | at most 10 | 5.48 | fast | 3.82 | 5.01 | 5.48 | extracted core |
-| start-up over 30 mismatch dies at each corner, slowest die (ms) | at most 10 | 9.18 | fast | 6.88 | 6.78 | 9.18 | extracted core |
-| out against vcm at the operating point, 30 dies (mV) | +/-50 | +15.2 | tt | -9.7 to +15.2 | | | extracted core |
-| bias current at the mirror pins against its twin (%) | at most 1 | 0.052 | slow | 0.045 | 0.052 | 0.052 | schematic (kx_bias alone) |
-| SAR code against the best of 64 (codes) | at most 1 | 1 | tt and fast, 27 C | 1 | 0 | 1 | extracted core |
-| THD at 10 MHz, stretch (%) | at most 1 | 3.19 | tt | 3.19 | 3.06 | 2.52 | extracted core, missed |
-| output impedance at 10 MHz, stretch (kohm) | at least 20 | 15.2 | fast | 26.0 | 33.5 | 15.2 | extracted core, missed at fast |
+| trimmed amplitude error at 27 C, vdd 3.0 to 3.6 V (%) | +/-3 | +0.52 | fast, 3.6 V | +0.33 to +0.39 | +0.37 to +0.40 | +0.44 to +0.52 | extracted leaves |
+| trimmed amplitude error at 0 C and 85 C (%) | +/-5 | -2.77 | slow, 85 C, 3.0 V | -2.73 to +1.59 | -2.77 to +1.62 | -2.56 to +1.70 | extracted leaves |
+| THD at 1 MHz, 80 mV peak at code 32, 500 ohm (%) | at most 1 | 0.148 | slow | 0.106 | 0.148 | 0.120 | extracted leaves |
+| output impedance at 1 MHz, worst of quiescence and both peaks (kohm) | at least 50 | 142 | fast | 238 | 299 | 142 | extracted leaves |
+| transconductance -3 dB bandwidth, codes 0, 32, 63 (MHz) | at least 5 | 15.2 | fast | 15.8 | 15.3 | 15.2 | extracted leaves |
+| main loop phase margin, codes 0, 32, 63, both peaks (deg) | at least 55 | 65.5 | slow | 66.9 | 65.5 | 67.1 | extracted leaves |
+| common-mode loop phase margin, 500 ohm and 1.2 kohm (deg) | at least 45 | 50.9 | slow | 58.0 | 50.9 | 69.9 | extracted leaves |
+| PMOS booster loops, least phase margin (deg) | at least 45 | 60.9 | fast | 61.4 | 63.2 | 60.9 | extracted leaves |
+| NMOS booster loops, least phase margin (deg) | at least 45 | 63.0 | fast | 63.8 | 65.2 | 63.0 | extracted leaves |
+| compliance THD, 80 mV peak at code 32 into 1.2 kohm (0.53 V peak), worst of 10 kHz, 100 kHz, 1 MHz (%) | at most 1 | 0.158 | slow | | 0.158 | | extracted leaves |
+| supply current at full drive, 1 MHz (mA) | at most 4 | 1.69 | tt | 1.69 | | | extracted leaves |
+| sine from power-up, code 32, 100 kHz (uA) | 485 to 515 at tt | 498.0 | tt | 498.0 | | | extracted leaves |
+| the same at every corner (uA) | 375 to 625 | 565.0 | fast | 498.0 | 443.8 | 565.0 | extracted leaves |
+| untrimmed spread, 30 mismatch dies, mean +/- 3 sigma (%) | +/-25 | +3.87 | tt | -3.62 to +3.87 | | | extracted leaves |
+| start-up to within 30 mV of vcm (ms) | at most 10 | 5.52 | fast | 3.83 | 4.94 | 5.52 | extracted leaves |
+| start-up at tt, 3.0 V, 0 C (ms) | at most 10 | 4.85 | tt, 0 C, 3.0 V | 4.85 | | | extracted leaves |
+| restart from out and node a at 0.1 V, 3.0 V, 0 C and 85 C (ms) | at most 10 | 6.73 | tt, 85 C | 4.81 / 6.73 | 4.92 / 6.60 | | extracted leaves |
+| sine after that restart, code 32, 100 kHz, 0 C and 85 C (uA) | 375 to 625 | 425.0 | slow, 85 C | 503.8 / 482.6 | 443.8 / 425.0 | | extracted leaves |
+| start-up over 30 mismatch dies at each corner, slowest die (ms) | at most 10 | 9.63 | tt | 9.63 | 6.86 | 8.92 | extracted leaves |
+| out against vcm at the operating point, 30 dies (mV) | +/-50 | -11.4 | tt | -11.4 to +8.4 | | | extracted leaves |
+| THD at 1 MHz, 80 mV peak at code 32, 30 dies (%) | at most 1 | 1.054 | tt, sample 23 | 0.101 to 1.054 | | | extracted leaves, missed and pending |
+| bias current at the mirror pins against its twin (%) | at most 1 | 0.052 | fast | 0.045 | 0.052 | 0.052 | extracted kx_bias |
+| SAR code against the best of 64 (codes) | at most 1 | 1 | fast | 0 | 0 | 1 | extracted leaves |
+| model against transistors, amplitude at 1 MHz (%) | +/-2 | -0.28 | fast | -0.09 | -0.05 | -0.28 | model against extracted leaves |
+| sar_tb failures / reset unknowns (count) | 0 | 0 / 0 | | 0 / 0 | | | model and RTL in Icarus |
+| flow violations (count) | 0 | 0 | | 0 | | | OpenROAD flow |
+| flow setup / hold slack, worst of slow and fast (ns) | at least 0 | 77.2 / 0.119 | | | | | OpenROAD flow |
+| THD at 10 MHz, stretch (%) | at most 1 | 3.39 | slow | 3.02 | 3.39 | 1.86 | extracted leaves, missed |
+| output impedance at 10 MHz, stretch (kohm) | at least 20 | 15.2 | fast | 25.9 | 33.4 | 15.2 | extracted leaves, missed at fast |
 
-The trim bench now trims as production does: it runs the controller's six steps in AC at 27 C
-and 3.3 V and then measures with that code at the row's supply and temperature. The output
-impedance is taken at quiescence and at both peaks of full drive with a DC servo holding out at
-vcm; the peaks are the worst case (142 kohm at fast, positive peak). The start-up over mismatch
-and the output offset are the project's own rows beside the locked ones. The drawn cells pass
+The trim bench trims as production does: it runs the controller's six steps in AC at 27 C and
+3.3 V and then measures with that code at the row's supply and temperature. The output impedance
+is taken at quiescence and at both peaks of full drive with a DC servo holding out at vcm; the
+peaks are the worst case (142 kohm at fast, positive peak). The restart rows start the driver
+with out and node a held at 0.1 V and C_block empty and every other node at the operating point
+that this implies. The start-up at tt, 3.0 V, 0 C, the restart rows, the mismatch rows and the
+bias pins are the project's own rows beside the locked ones. The drawn cells pass
 their own configurations (DRC clean, LVS matched, one row each):
 
 | cell | area (um2) | row | tt | slow | fast | limit |
@@ -99,14 +96,18 @@ their own configurations (DRC clean, LVS matched, one row each):
 | kx_boost | 5886 | DC gain into the cascode gate (dB) | 50.0 | 50.0 | 48.5 | at least 33 |
 | kx_cmota | 62430 | proportional transconductance at 100 Hz (uS) | 79.7 | 85.4 | 71.5 | 63 to 188 |
 
-The cell figures are from `signoff run signoff/CELL.toml` on commit cbeb0d9 (extracted layouts,
-each ending in SIGNOFF PASS). `make crossings` has not been run on the driver with every leaf
-drawn; doc/crossings.rst gives the crossings of the core with four cells drawn.
+The cell figures are from `signoff run signoff/CELL.toml` in the same CI run (extracted layouts,
+each ending in SIGNOFF PASS). The whole of `make crossings` has not been run on the driver with
+every leaf drawn, and doc/crossings.rst gives the crossings of the core with four cells drawn.
+The start-up and restart benches alone were run at the six crossings with the drawn leaves
+(doc/design_notes.rst): 4.84 to 7.12 ms and 4.81 to 7.09 ms, with 424 to 591 uA of sine after
+the restart.
 
 ![load current at tt](doc/img/sine_tt.png)
 
-The plot is the load current of the sine bench at tt, 10 ms after the supplies ramp up, from the
-schematic. `make sine` writes it with `tools/plot_sine.py` (run on commit 51d3c88).
+The plot is the load current of the sine bench at tt, 10 ms after the supplies ramp up, with
+every leaf but kx_rx extracted. `make datasheet` (and `make sine`) writes it with
+`tools/plot_sine.py`; this one is from `make datasheet` on commit b489a35.
 
 Layouts of the ten leaves (`tools/plot_layout.py` from the GDS that `make layout` writes):
 
@@ -116,23 +117,12 @@ Layouts of the ten leaves (`tools/plot_layout.py` from the GDS that `make layout
 ![kx_mirror_p](doc/img/kx_mirror_p_layout.png) ![kx_mirror_n](doc/img/kx_mirror_n_layout.png)
 ![kx_boost](doc/img/kx_boost_layout.png) ![kx_cmota](doc/img/kx_cmota_layout.png)
 
-The rows added since that run have these figures, from their own runs on the same circuits
-(the CI run of the final commit repeats them):
-
-| row | limit | tt | slow | fast | source and run |
-|---|---|---|---|---|---|
-| model against transistors, amplitude at 1 MHz (%) | +/-2 | -0.15 | -0.13 | -0.31 | model against extracted core, `make model-thd` |
-| sar_tb failures (count) | 0 | 0 | | | model and RTL in Icarus, `make sar-tb` |
-| sar_tb reset unknowns (count) | 0 | 0 | | | model and RTL in Icarus, `make sar-tb` |
-| flow violations (count) | 0 | 0 | | | OpenROAD flow, `make flow` |
-| flow setup slack, worst of slow and fast (ns) | at least 0 | 77.2 | | | OpenROAD flow, `make flow` |
-| flow hold slack, worst of slow and fast (ns) | at least 0 | 0.119 | | | OpenROAD flow, `make flow` |
-
-Three planted faults are caught in the same configuration: a lower block of R_X drawn too long
-(sine_typical, 457.6 uA at tt), the output cascode booster of the NMOS mirror with its inputs
-swapped (zout_1mhz, 0 kohm) and the controller keeping a bit on the inverted sense of above
-(sar_bench_failures, 11). The layout fault of kx_boost is caught by LVS in its own configuration.
-The datasheet (`doc/datasheet.rst`) gives the same figures with the characterisation of noise,
+Four planted faults are caught in the same run: a lower block of R_X drawn too long
+(sine_typical, 457.6 uA at tt), the string of R_X wired to a stray net (startup, 1000 ms, the bench's mark
+for a dead X path, at every corner), the output cascode booster of the NMOS mirror with its inputs swapped (zout_1mhz,
+0 kohm) and the controller keeping a bit on the inverted sense of above (sar_bench_failures,
+11). The layout fault of kx_boost is caught by LVS in its own configuration. The datasheet
+(`doc/datasheet.rst`) gives the same figures with the characterisation of noise,
 supply rejection and supply current, and the main curves.
 
 ## Use
