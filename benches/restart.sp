@@ -45,6 +45,15 @@ end
 
 fourier $&fsig v(load)
 let amp_ua = fourier11[1][1]/rload*1e6
+
+* a clipped sine must not pass on its fundamental alone
+let harm = fourier11[1][2]^2 + fourier11[1][3]^2 + fourier11[1][4]^2 + fourier11[1][5]^2
+let harm = harm + fourier11[1][6]^2 + fourier11[1][7]^2 + fourier11[1][8]^2 + fourier11[1][9]^2
+let thd_pct = sqrt(harm)/fourier11[1][1]*100
+if thd_pct gt 1
+  echo "restart: the sine after the restart has $&thd_pct % THD"
+  let amp_ua = 0
+end
 if error_end gt 0.03
   echo "restart: out is not within 30 mV of vcm when the sine starts"
   let amp_ua = 0
@@ -52,6 +61,7 @@ end
 echo "out_start_v = $&out_start_v"
 echo "a_start_v = $&a_start_v"
 echo "t_settle_ms = $&t_settle_ms"
+echo "thd_pct = $&thd_pct"
 echo "amp_ua = $&amp_ua"
 .endc
 .end

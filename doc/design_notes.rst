@@ -322,20 +322,20 @@ Start-up stuck once M14's p-well junction was simulated
    vdd, so the series resistance has no physical effect there. The core now instances kx_pw2dn and
    kx_ps2dn, the kit's two deep n-well junctions with rs removed, which tools/kit_junction.py
    writes from the kit's own model file at build time. These runs were plain ngspice on the slow
-   deck of ``signoff sim signoff/kardix.toml startup``, with ``.options savecurrents`` for the
-   currents.
+   deck of ``signoff sim signoff/kardix.toml startup``, every leaf but kx_rx extracted, with
+   ``.options savecurrents`` for the currents.
 
    The bench restart starts the driver with out and node a held at 0.1 V and C_block empty, the
-   state of the earlier report, and lets every other node take the operating point that this implies.
-   Holding fbg at 1.71 V as well fights the start-up clamp, whose anti-windup then drives ni to
-   its lower limit. From that state, without the junction, out took about 12 ms to settle at
-   slow and more than 14 ms at ss, 3.0 V, 85 C, because the integrator moves fbg by only about
-   0.1 V/ms. That case is listed in signoff/pending.
+   state of the earlier report, and lets every other node take the operating point that this
+   implies. Holding fbg at 1.71 V as well fights the start-up clamp, whose anti-windup then drives
+   ni to its lower limit. From that state, in plain ngspice on the same views without the junction,
+   out took about 12 ms to settle at slow and more than 14 ms at ss, 3.0 V, 85 C, because the
+   integrator moves fbg by only about 0.1 V/ms. That case is listed in signoff/pending.
 
    With the junctions in, ``signoff sim crossings/kardix_crossings.toml startup restart`` at the
-   six crossings (tt, 3.0 V, 0 C and the five of doc/crossings.rst) gave start-up times of 4.84
-   to 7.12 ms and restart times of 4.81 to 7.09 ms, the longest at ss, 3.0 V, 85 C, with 424 to
-   591 uA of sine after the restart.
+   six crossings, every leaf but kx_rx extracted (tt, 3.0 V, 0 C and the five of doc/crossings.rst)
+   gave start-up times of 4.84 to 7.12 ms and restart times of 4.81 to 7.09 ms, the longest at ss,
+   3.0 V, 85 C, with 424 to 591 uA of sine after the restart.
 
 Code sweep dominated by gmin stepping
    The 64-code AC sweep of sar_trim rebuilt the circuit and solved each operating point from zero

@@ -99,8 +99,9 @@ their own configurations (DRC clean, LVS matched, one row each):
 The cell figures are from `signoff run signoff/CELL.toml` in the same CI run (extracted layouts,
 each ending in SIGNOFF PASS). The whole of `make crossings` has not been run on the driver with
 every leaf drawn, and doc/crossings.rst gives the crossings of the core with four cells drawn.
-The start-up and restart benches alone were run at the six crossings with the drawn leaves
-(doc/design_notes.rst): 4.84 to 7.12 ms and 4.81 to 7.09 ms, with 424 to 591 uA of sine after
+The start-up and restart benches alone were run at the six crossings, every leaf but kx_rx
+extracted (`signoff sim crossings/kardix_crossings.toml startup restart` on commit 10ba22b, see
+doc/design_notes.rst): 4.84 to 7.12 ms and 4.81 to 7.09 ms, with 424 to 591 uA of sine after
 the restart.
 
 ![load current at tt](doc/img/sine_tt.png)
